@@ -1,0 +1,78 @@
+* nilsa_amp integrator amplifier
+.subckt nilsa_amp vdd vss inp inn outp outn senp senn iamp
+
+* bias mirror, L = 4 um on every NMOS source to hold its output resistance
+XMB0 iamp iamp vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1 uA unit
+XMT tail iamp vss vss sg13_lv_nmos w=24u l=4u ng=6 ad=6.96p as=6.96p pd=50u ps=50u $ 6 uA tail, six units; slew and gm for the DAC steps
+XMPN pbias iamp vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1 uA for the PMOS bias line
+XMPB pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ PMOS bias diode
+
+* input pair with cascodes
+XM1 d1n inp tail vss sg13_lv_nmos w=50u l=2u ng=10 ad=14.5p as=14.5p pd=110u ps=110u $ W*L = 100 um2 for offset, weak inversion for gm/Id
+XM2 d1p inn tail vss sg13_lv_nmos w=50u l=2u ng=10 ad=14.5p as=14.5p pd=110u ps=110u $ matched to XM1
+XM1C o1n vcas d1n vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=42u ps=42u $ cascode, the pair alone gives only 25 V/V
+XM2C o1p vcas d1p vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=42u ps=42u $ matched to XM1C
+XMD vcas vcas tail vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rides on the tail, keeps about 0.15 V across the pair
+XMDP vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 0.5 uA into XMD
+
+* first-stage loads, gates at the sensed common mode
+XM3 o1n cm1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 3 uA, mirrors into the second stage
+XM4 o1p cm1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ matched to XM3
+XR1A o1n cm1 vss rhigh w=0.5u l=1545u b=0 $ 5 Mohm, above the PMOS output resistance so the gain holds
+XR1B o1p cm1 vss rhigh w=0.5u l=1545u b=0 $ matched to XR1A
+
+* second stage
+XM6 outp o1n vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ 10/3 x XM3, 10 uA per side
+XM7 outn o1p vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ matched to XM6
+XM8 outp iamp vss vss sg13_lv_nmos w=28u l=4u ng=7 ad=8.12p as=8.12p pd=58u ps=58u $ fixed 7 units of the 10 uA load
+XM9 outn iamp vss vss sg13_lv_nmos w=28u l=4u ng=7 ad=8.12p as=8.12p pd=58u ps=58u $ matched to XM8
+XM8C outp vcmfb vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ 2 to 3 uA steered by the CMFB, keeps its loop gain low
+XM9C outn vcmfb vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ matched to XM8C
+
+* Miller compensation, Rc above 1/gm2 so the zero is a lead
+XCCP o1n ccp cap_cmim w=36u l=36u $ 2 pF sets about 3 MHz of amplifier bandwidth
+XCCN o1p ccn cap_cmim w=36u l=36u $ matched to XCCP
+XRCP ccp outp vss rppd w=1u l=160u b=0 $ 41 kohm, well above 1/gm2, so the zero leads near the crossover
+XRCN ccn outn vss rppd w=1u l=160u b=0 $ matched to XRCP
+
+* common-mode sense and reference
+* The sense resistors have their own pins, tied to the outputs one level up, so a testbench can open the CMFB loop.
+XRSP senp cms vss rhigh w=0.5u l=620u b=0 $ 2 Mohm keeps the output load light
+XRSN senn cms vss rhigh w=0.5u l=620u b=0 $ matched to XRSP
+XRVT vdd vref vss rhigh w=0.5u l=1240u b=0 $ 4 Mohm divider, 0.15 uA
+XRVB vref vss vss rhigh w=0.5u l=1240u b=0 $ matched to XRVT
+
+* common-mode amplifier
+XMCT ctail iamp vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ 2 uA tail
+XM10 cd1 cms ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ sense side
+XM11 cd2 vref ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ reference side
+XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode, 1 uA
+XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode, balances XM12
+XM14 vcmfb cd1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copies the sense current
+XM15 vcmfb vcmfb vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1 uA, drives XM8C and XM9C at 2:1
+
+* wire loads
+Cw_tail tail vss 5f
+Cw_d1n d1n vss 3f
+Cw_d1p d1p vss 3f
+Cw_vcas vcas vss 3f
+Cw_pbias pbias vss 3f
+Cw_o1n o1n vss 5f
+Cw_o1p o1p vss 5f
+Cw_cm1 cm1 vss 3f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+Cw_ccp ccp vss 2f
+Cw_ccn ccn vss 2f
+Cw_cms cms vss 3f
+Cw_senp senp vss 3f
+Cw_senn senn vss 3f
+Cw_vref vref vss 3f
+Cw_ctail ctail vss 2f
+Cw_cd1 cd1 vss 2f
+Cw_cd2 cd2 vss 2f
+Cw_vcmfb vcmfb vss 3f
+Cw_iamp iamp vss 5f
+Cw_inp inp vss 5f
+Cw_inn inn vss 5f
+.ends nilsa_amp

@@ -1,0 +1,167 @@
+* nilsa_intrc integrator network
+.subckt nilsa_intrc vdd vss inp inn vgp vgn outp outn bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_ref tm_big tm_neg
+
+* input resistors
+XRINP inp vgp vss rppd w=1u l=1946u b=0 $ 500 kohm, sets full scale with Idac and the RC product
+XRINN inn vgn vss rppd w=1u l=1946u b=0 $ matched to XRINP
+
+* zero resistors in series with the whole array, so Rz*C follows the trim
+XRZP zp outn vss rppd w=1u l=627u b=0 $ 161 kohm, Rz*C(010) = 0.646 T
+XRZN zn outp vss rppd w=1u l=627u b=0 $ matched to XRZP
+
+* capacitor array, positive side: 3 fixed units and 1, 2, 4 switched
+XCUP1 vgp zp cap_cmim w=22.78u l=22.78u $ unit 0.782 pF, C(010) = 5 units = 3.91 pF
+XCUP2 vgp zp cap_cmim w=22.78u l=22.78u $ unit
+XCUP3 vgp zp cap_cmim w=22.78u l=22.78u $ unit
+XCUP4 vgp s0p cap_cmim w=22.78u l=22.78u $ code bit 0
+XCUP5 vgp s1p cap_cmim w=22.78u l=22.78u $ code bit 1
+XCUP6 vgp s1p cap_cmim w=22.78u l=22.78u $ code bit 1
+XCUP7 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUP8 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUP9 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUP10 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
+
+* capacitor array, negative side
+XCUN1 vgn zn cap_cmim w=22.78u l=22.78u $ unit
+XCUN2 vgn zn cap_cmim w=22.78u l=22.78u $ unit
+XCUN3 vgn zn cap_cmim w=22.78u l=22.78u $ unit
+XCUN4 vgn s0n cap_cmim w=22.78u l=22.78u $ code bit 0
+XCUN5 vgn s1n cap_cmim w=22.78u l=22.78u $ code bit 1
+XCUN6 vgn s1n cap_cmim w=22.78u l=22.78u $ code bit 1
+XCUN7 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUN8 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUN9 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUN10 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
+
+* code switches on the Rz side, away from the virtual grounds
+XMS0PN s0p cap0 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long L conducts at ss, -40 C; W/L 4
+XMS0PP s0p ncap0 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ twice the NMOS for equal R_on
+XMS0NN s0n cap0 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
+XMS0NP s0n ncap0 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS1PN s1p cap1 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
+XMS1PP s1p ncap1 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS1NN s1n cap1 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
+XMS1NP s1n ncap1 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS2PN s2p cap2 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
+XMS2PP s2p ncap2 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS2NN s2n cap2 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
+XMS2NP s2n ncap2 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+
+* reset resistors, switched at the output end
+XRRP vgp rp vss rppd w=1u l=1946u b=0 $ Rrst = Rin, gain -1 in reset
+XRRN vgn rn vss rppd w=1u l=1946u b=0 $ matched to XRRP
+XMRPN rp tm_reset outn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMRPP rp nreset outn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMRNN rn tm_reset outp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMRNP rn nreset outp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+
+* trim input select: big or small tap, either polarity
+XMBPPN inp selbp bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBPPP inp nselbp bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBPNN inn selbp bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBPNP inn nselbp bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNPN inp selbn bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBNPP inp nselbn bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNNN inn selbn bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBNNP inn nselbn bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPPN inp selsp smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSPPP inp nselsp smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPNN inn selsp smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSPNP inn nselsp smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNPN inp selsn smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSNPP inp nselsn smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNNN inn selsn smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSNNP inn nselsn smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+
+* control inverters, minimum logic devices
+XIC0N ncap0 cap0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIC0P ncap0 cap0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XIC1N ncap1 cap1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIC1P ncap1 cap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XIC2N ncap2 cap2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIC2P ncap2 cap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XIRN nreset tm_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIRP nreset tm_reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XIBN nbig tm_big vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIBP nbig tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XIGN nneg tm_neg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIGP nneg tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+
+* tap decode, NAND3 of tm_ref, size and polarity, then an inverter
+XDBP1 nselbp tm_ref dbp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBP2 dbp1 tm_big dbp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBP3 dbp2 nneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBP4 nselbp tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBP5 nselbp tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBP6 nselbp nneg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBP7 selbp nselbp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XDBP8 selbp nselbp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XDBN1 nselbn tm_ref dbn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBN2 dbn1 tm_big dbn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBN3 dbn2 tm_neg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDBN4 nselbn tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBN5 nselbn tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBN6 nselbn tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDBN7 selbn nselbn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XDBN8 selbn nselbn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XDSP1 nselsp tm_ref dsp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSP2 dsp1 nbig dsp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSP3 dsp2 nneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSP4 nselsp tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSP5 nselsp nbig vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSP6 nselsp nneg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSP7 selsp nselsp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XDSP8 selsp nselsp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XDSN1 nselsn tm_ref dsn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSN2 dsn1 nbig dsn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSN3 dsn2 tm_neg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
+XDSN4 nselsn tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSN5 nselsn nbig vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSN6 nselsn tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
+XDSN7 selsn nselsn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XDSN8 selsn nselsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+
+* wire loads
+Cw_inp inp vss 10f
+Cw_inn inn vss 10f
+Cw_vgp vgp vss 15f
+Cw_vgn vgn vss 15f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+Cw_zp zp vss 5f
+Cw_zn zn vss 5f
+Cw_s0p s0p vss 3f
+Cw_s0n s0n vss 3f
+Cw_s1p s1p vss 3f
+Cw_s1n s1n vss 3f
+Cw_s2p s2p vss 3f
+Cw_s2n s2n vss 3f
+Cw_rp rp vss 3f
+Cw_rn rn vss 3f
+Cw_bigp bigp vss 5f
+Cw_bign bign vss 5f
+Cw_smallp smallp vss 5f
+Cw_smalln smalln vss 5f
+Cw_ncap0 ncap0 vss 2f
+Cw_ncap1 ncap1 vss 2f
+Cw_ncap2 ncap2 vss 2f
+Cw_nreset nreset vss 2f
+Cw_nbig nbig vss 2f
+Cw_nneg nneg vss 2f
+Cw_nselbp nselbp vss 2f
+Cw_nselbn nselbn vss 2f
+Cw_nselsp nselsp vss 2f
+Cw_nselsn nselsn vss 2f
+Cw_selbp selbp vss 2f
+Cw_selbn selbn vss 2f
+Cw_selsp selsp vss 2f
+Cw_selsn selsn vss 2f
+Cw_dbp1 dbp1 vss 1f
+Cw_dbp2 dbp2 vss 1f
+Cw_dbn1 dbn1 vss 1f
+Cw_dbn2 dbn2 vss 1f
+Cw_dsp1 dsp1 vss 1f
+Cw_dsp2 dsp2 vss 1f
+Cw_dsn1 dsn1 vss 1f
+Cw_dsn2 dsn2 vss 1f
+.ends nilsa_intrc

@@ -1,0 +1,38 @@
+* nilsa_passive lossy RC section
+.subckt nilsa_passive inp inn outp outn tm_bypass vdd vss
+
+* series resistors
+XRAP inp outp vss rhigh w=0.5u l=806u b=0 $ 2.61 Mohm, with Rb and Cp sets tau_p = 64 us; rhigh keeps its distributed lag small
+XRAN inn outn vss rhigh w=0.5u l=806u b=0 $ matched to XRAP
+
+* zero branch across the pair: Rb/2, switch, Cp, switch, Rb/2
+XRBP outp bp1 vss rppd w=1u l=202.4u b=0 $ 52 kohm, with two switches Rb*Cp = 1.354 T
+XRBN outn bn1 vss rppd w=1u l=202.4u b=0 $ matched to XRBP
+XCP1 cpp cpn cap_cmim w=63.1u l=63.1u $ 6 pF, two antiparallel halves make Cp = 12 pF with balanced plates
+XCP2 cpn cpp cap_cmim w=63.1u l=63.1u $ second half, plates swapped
+XMZPN bp1 nbyp cpp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ opens the zero branch in bypass; long L
+XMZPP bp1 tm_bypass cpp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMZNN bn1 nbyp cpn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate
+XMZNP bn1 tm_bypass cpn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+
+* bypass switches across Ra
+XMBPN inp tm_bypass outp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ shorts Ra in trim mode; long L
+XMBPP inp nbyp outp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMBNN inn tm_bypass outn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate
+XMBNP inn nbyp outn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+
+* control inverter
+XIBN nbyp tm_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XIBP nbyp tm_bypass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+
+* wire loads
+Cw_inp inp vss 10f
+Cw_inn inn vss 10f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+Cw_bp1 bp1 vss 3f
+Cw_bn1 bn1 vss 3f
+Cw_cpp cpp vss 5f
+Cw_cpn cpn vss 5f
+Cw_nbyp nbyp vss 2f
+.ends nilsa_passive

@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasureError(ValueError):
+    """A record or a figure that cannot be measured."""
