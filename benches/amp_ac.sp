@@ -36,9 +36,6 @@ set num_threads=1
 ac dec 20 0.1 100meg
 let gain = vdb(outp, outn) - vdb(ainp, ainn)
 meas ac dc_gain_db find gain at=1
-meas ac ugf_hz when gain=0
 echo "dc_gain_db = $&dc_gain_db"
-let ugf_mhz = ugf_hz/1e6
-echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

@@ -20,6 +20,7 @@ MAX_CLOCKS = 2 * (RESET_CLOCKS + COUNT_CLOCKS) + 20
 RELEASE_CLOCKS = 3
 START_CLOCKS = 5
 
+# Rin times C(010)
 RC_NOMINAL = 500e3 * 3.91e-12
 AC_FREQUENCY = 10e3
 
@@ -27,6 +28,12 @@ SEQUENCER_RTL = ROOT / "rtl" / "nilsa_trimseq.sv"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "nilsa_trimseq_cosim.so"
 LEVELS = ROOT / "cells" / "nilsa_mod.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+MODULATOR_PORTS = ("vdd vss inp inn clk bit cap2 cap1 cap0 "
+                   "tm_open tm_bypass tm_reset tm_ref tm_big tm_neg").split()
+INTEGRATOR_PORTS = ("vdd vss inp inn outp outn vgp vgn iamp bigp bign smallp smalln "
+                    "cap2 cap1 cap0 tm_reset tm_ref tm_big tm_neg").split()
+RC_NODES = ("source_p", "source_n", "feedback_p", "feedback_n", "tie_low")
 
 # Order of the wrapper's dout vector, highest bit first
 OUTPUTS = (["error", "done"]
@@ -37,6 +44,11 @@ OUTPUTS = (["error", "done"]
 PINS = ["cap2", "cap1", "cap0", "tm_open", "tm_bypass", "tm_reset", "tm_ref", "tm_big", "tm_neg"]
 PIN_SOURCES = {"cap2": "code2", "cap1": "code1", "cap0": "code0"}
 READOUTS = [name for name in OUTPUTS if not name.startswith("tm_")]
+
+FAILURES = [re.compile(r"^\s*Error\b", re.MULTILINE)] + [
+    re.compile(text, re.IGNORECASE) for text in (
+        r"simulation\(s\) aborted", r"timestep too small", r"singular matrix",
+        r"too many iterations", r"no simulations run")]
 
 
 class BenchError(Exception):
@@ -79,9 +91,8 @@ def run_ngspice(folder, name, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {path.name}, see {log}")
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
-                    r"singular matrix"):
-        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+    for pattern in FAILURES:
+        match = pattern.search(text)
         if match:
             raise BenchError(f"{path.name}: '{match.group(0).strip()}', see {log}")
     readouts = {}
@@ -100,6 +111,51 @@ def require(readouts, name, deck):
     if value is None or not math.isfinite(value):
         raise BenchError(f"{deck}: no value for {name}")
     return value
+
+
+def subckt_lines(path, name):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, body = None, []
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+        elif ports is not None and keyword == ".ends":
+            return ports, body
+        elif ports is not None:
+            body.append(fields)
+    raise BenchError(f"no subcircuit {name} in {path}")
+
+
+def flat_modulator(connections):
+    ports, body = subckt_lines(LEVELS, "nilsa_mod")
+    if ports != MODULATOR_PORTS:
+        raise BenchError(f"nilsa_mod has ports {' '.join(ports)}, expected {' '.join(MODULATOR_PORTS)}")
+
+    lines, integrator = [], None
+    for fields in body:
+        if fields[0].startswith("."):
+            raise BenchError(f"nilsa_mod holds '{' '.join(fields)}', which cannot be flattened")
+        if set(fields) & set(RC_NODES):
+            raise BenchError(f"nilsa_mod uses a node name of the RC deck: {' '.join(fields)}")
+        renamed = [fields[0]] + [token if "=" in token else connections.get(token, token)
+                                 for token in fields[1:]]
+        if fields[0][0] in "xX" and fields[-1] == "nilsa_int":
+            integrator = dict(zip(INTEGRATOR_PORTS, renamed[1:-1]))
+        lines.append(" ".join(renamed))
+    if integrator is None:
+        raise BenchError("nilsa_mod holds no nilsa_int instance")
+    return "\n".join(lines), integrator
 
 
 def trim_deck(header, netlist, stdcell, vdd):
@@ -121,7 +177,9 @@ def trim_deck(header, netlist, stdcell, vdd):
 .include {netlist}
 .include {LEVELS}
 .include {stdcell}
-.options method=gear reltol=1e-4
+* rshunt gives every node a DC path. Without it the run can stop on a
+* too-small timestep at a clock edge.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supply ramp from zero
 * The run starts with uic. An operating point with the sequencer attached
@@ -129,16 +187,18 @@ def trim_deck(header, netlist, stdcell, vdd):
 * the undecided comparator.
 Vdd vdd 0 PWL(0 0 {RAMP} {{vdd}})
 
-* clock with 5 ns edges
+* clock with 5 ns edges, 1 kohm source and 50 fF of wiring
 Vclk clk_source 0 PULSE(0 {{vdd}} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-Rclk clk_source clk 100
+Rclk clk_source clk 1k
+Cclk clk 0 50f
 
 * reset release and one start pulse
 Vrst rst_n 0 PWL(0 0 {release} 0 {release + EDGE} {{vdd}})
 Vstart start 0 PWL(0 0 {start} 0 {start + EDGE} {{vdd}} {start + PERIOD} {{vdd}} {start + PERIOD + EDGE} 0)
 
 * modulator
-* inp and inn are left open in trim mode, loaded only by the pad side.
+* XMOD stays the first instance, so that it draws the same mismatch as the RC
+* deck. inp and inn are left open in trim mode, loaded only by the pad side.
 XMOD vdd 0 inp inn clk bit cap2 cap1 cap0 tm_open tm_bypass tm_reset tm_ref tm_big tm_neg nilsa_mod
 Cinp inp 0 1p
 Cinn inn 0 1p
@@ -172,22 +232,31 @@ quit
 """
 
 
-def ac_deck(header, netlist, code):
+def rc_deck(header, netlist, code):
     levels = {f"cap{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
+    low = {name: "tie_low" for name in ("clk", "tm_bypass", "tm_reset", "tm_ref", "tm_big", "tm_neg")}
+    body, integrator = flat_modulator({"vss": "0", **low})
+    outp, outn = integrator["outp"], integrator["outn"]
+    vgp, vgn = integrator["vgp"], integrator["vgn"]
+
     return f"""Nilsa integrator RC at the selected code
 .include {header}
 .include {netlist}
 .include {LEVELS}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
-* supply and fixed levels
+* modulator body at the top level
+* Its instances come first and in the order of nilsa_mod, so they draw the
+* same mismatch as XMOD in the trim deck.
+{body}
+
+* supply and fixed levels, loop open, comparator clock low
 Vdd vdd 0 {{vdd}}
+Vlow tie_low 0 0
+Vopen tm_open 0 {{vdd}}
 Vcap2 cap2 0 {levels['cap2']}
 Vcap1 cap1 0 {levels['cap1']}
 Vcap0 cap0 0 {levels['cap0']}
-Vopen tm_open 0 {{vdd}}
-Vbit bit 0 0
-Vbitb bitb 0 {{vdd}}
 
 * differential drive through 1 kohm
 Vinp source_p 0 DC {{vdd/2}} AC 0.5
@@ -195,37 +264,20 @@ Vinn source_n 0 DC {{vdd/2}} AC 0.5 180
 Rsp source_p inp 1k
 Rsn source_n inn 1k
 
-* integrator with its bias and DAC, loop open
-XINT vdd 0 inp inn outp outn vgp vgn iamp bigp bign smallp smalln cap2 cap1 cap0 0 0 0 0 nilsa_int
-XBIAS vdd 0 iamp idac nilsa_bias
-XDAC vdd 0 idac vgp vgn bit bitb tm_open nilsa_dac
-Cbigp bigp 0 1p
-Cbign bign 0 1p
-Csmallp smallp 0 1p
-Csmalln smalln 0 1p
-
 * DC path for the operating point
 * With the loop open the integrator has no DC feedback, so any offset would
 * rail it. Each inductor closes the loop at DC through Rrst's value, as the
 * reset switch does, and shifts C by under 1e-7 at 10 kHz. A bare inductor
 * lets the operating point settle with both outputs near vss.
-Lfbp outn feedback_p 1e9
-Rfbp feedback_p vgp 500k
-Lfbn outp feedback_n 1e9
-Rfbn feedback_n vgn 500k
-
-* next stages, comparator clock held low
-XPAS outp outn pasp pasn 0 vdd 0 nilsa_passive
-XCMP vdd 0 0 pasp pasn q qb nilsa_comp
-Cw_outp outp 0 20f
-Cw_outn outn 0 20f
-Cw_pasp pasp 0 10f
-Cw_pasn pasn 0 10f
+Lfbp {outn} feedback_p 1e9
+Rfbp feedback_p {vgp} 500k
+Lfbn {outp} feedback_n 1e9
+Rfbn feedback_n {vgn} 500k
 
 .control
-save inp inn outp outn
+save inp inn {outp} {outn}
 ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
-let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain = (v({outp}) - v({outn})) / (v(inp) - v(inn))
 let value = mag(gain)
 echo "readout gain $&value"
 let value = 180 / pi * cph(gain)
@@ -247,7 +299,7 @@ def main():
     print(f"trim: corner {corner}, vdd {vdd} V, seed {seed}", flush=True)
 
     stdcell = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    for path, hint in ((COSIM_LIBRARY, "run make cosim"), (LEVELS, ""), (Path(stdcell), "")):
+    for path, hint in ((COSIM_LIBRARY, "run make cosim"), (LEVELS, ""), (stdcell, "")):
         if not path.is_file():
             raise BenchError(f"missing {path}" + (f" ({hint})" if hint else ""))
     s_nom = nominal_sum()
@@ -269,7 +321,7 @@ def main():
         raise BenchError(f"the sequencer raised error (counts {count_pos} and {count_neg})")
 
     # Measure RC at the selected code
-    readouts = run_ngspice(folder, "rc", ac_deck(header, netlist, code))
+    readouts = run_ngspice(folder, "rc", rc_deck(header, netlist, code))
     gain = require(readouts, "gain", "rc")
     phase = require(readouts, "phase", "rc")
     print(f"trim: gain {gain:.4g} at {AC_FREQUENCY:g} Hz, phase {phase:.2f} deg", flush=True)

@@ -53,25 +53,25 @@ XM15 vcmfb vcmfb vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u 
 
 * wire loads
 Cw_tail tail vss 5f
-Cw_d1n d1n vss 3f
-Cw_d1p d1p vss 3f
-Cw_vcas vcas vss 3f
-Cw_pbias pbias vss 3f
+Cw_d1n d1n vss 5f
+Cw_d1p d1p vss 5f
+Cw_vcas vcas vss 5f
+Cw_pbias pbias vss 5f
 Cw_o1n o1n vss 5f
 Cw_o1p o1p vss 5f
-Cw_cm1 cm1 vss 3f
+Cw_cm1 cm1 vss 5f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
-Cw_ccp ccp vss 2f
-Cw_ccn ccn vss 2f
-Cw_cms cms vss 3f
-Cw_senp senp vss 3f
-Cw_senn senn vss 3f
-Cw_vref vref vss 3f
-Cw_ctail ctail vss 2f
-Cw_cd1 cd1 vss 2f
-Cw_cd2 cd2 vss 2f
-Cw_vcmfb vcmfb vss 3f
+Cw_ccp ccp vss 5f
+Cw_ccn ccn vss 5f
+Cw_cms cms vss 5f
+Cw_senp senp vss 5f
+Cw_senn senn vss 5f
+Cw_vref vref vss 5f
+Cw_ctail ctail vss 5f
+Cw_cd1 cd1 vss 5f
+Cw_cd2 cd2 vss 5f
+Cw_vcmfb vcmfb vss 5f
 Cw_iamp iamp vss 5f
 Cw_inp inp vss 5f
 Cw_inn inn vss 5f

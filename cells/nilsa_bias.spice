@@ -28,13 +28,13 @@ XMPI1 idac p1 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=
 XMPI2 idac pc vdd vdd sg13_lv_pmos w=4u l=4u ng=4 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1:1 with XMPD, CTAT part of Idac
 
 * wire loads
-Cw_n1 n1 vss 3f
+Cw_n1 n1 vss 5f
 Cw_p1 p1 vss 5f
-Cw_nr nr vss 2f
-Cw_st st vss 2f
-Cw_d2 d2 vss 2f
-Cw_g2 g2 vss 3f
-Cw_pc pc vss 3f
+Cw_nr nr vss 5f
+Cw_st st vss 5f
+Cw_d2 d2 vss 5f
+Cw_g2 g2 vss 5f
+Cw_pc pc vss 5f
 Cw_iamp iamp vss 10f
 Cw_idac idac vss 10f
 .ends

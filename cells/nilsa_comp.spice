@@ -8,8 +8,8 @@ XCB2N clki clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u
 XCB2P clki clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u $ drives tail and four precharge gates
 
 * kickback capacitors on the inputs
-* The passive section drives this node through about 55 kohm, so without them the input pair's own
-* kickback moves the inputs by tens of mV and inverts decisions under about 10 mV.
+* The passive section drives this node through about 55 kohm. Without them each clock edge kicks
+* the inputs by about 60 mV in common mode.
 XCKP inp vss cap_cmim w=25.7u l=25.7u $ 1 pF
 XCKN inn vss cap_cmim w=25.7u l=25.7u $ matched to XCKP
 
@@ -43,20 +43,20 @@ XL2P1 l2 bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=
 XL2P2 q qb l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u $ NOR stack
 
 * wire loads
-Cw_clk clk vss 3f
-Cw_clkb clkb vss 2f
+Cw_clk clk vss 5f
+Cw_clkb clkb vss 5f
 Cw_clki clki vss 5f
-Cw_tail tail vss 2f
-Cw_dp dp vss 2f
-Cw_dn dn vss 2f
-Cw_a a vss 3f
-Cw_b b vss 3f
-Cw_an an vss 2f
-Cw_bn bn vss 2f
-Cw_l1 l1 vss 1f
-Cw_l2 l2 vss 1f
-Cw_q q vss 3f
-Cw_qb qb vss 3f
+Cw_tail tail vss 5f
+Cw_dp dp vss 5f
+Cw_dn dn vss 5f
+Cw_a a vss 5f
+Cw_b b vss 5f
+Cw_an an vss 5f
+Cw_bn bn vss 5f
+Cw_l1 l1 vss 5f
+Cw_l2 l2 vss 5f
+Cw_q q vss 5f
+Cw_qb qb vss 5f
 Cw_inp inp vss 5f
 Cw_inn inn vss 5f
 .ends nilsa_comp

@@ -75,34 +75,37 @@ XSPP vgp ennb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4
 XSPD vss tmb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ trim mode: source into vss
 
 * wire loads
-Cw_idac idac vss 5f
-Cw_nrx nrx vss 1f
-Cw_nmx nmx vss 1f
-Cw_nm2x nm2x vss 1f
-Cw_pgr pgr vss 5f
-Cw_prx prx vss 1f
-Cw_pr2x pr2x vss 1f
-Cw_nb nb vss 2f
-Cw_pb pb vss 2f
-Cw_ng ng vss 5f
-Cw_pg pg vss 5f
-Cw_fast fast vss 3f
-Cw_fastb fastb vss 3f
-Cw_timer timer vss 2f
-Cw_ns ns vss 3f
-Cw_nsx nsx vss 1f
-Cw_ps ps vss 3f
-Cw_psx psx vss 1f
-Cw_tmb tmb vss 3f
-Cw_enpb enpb vss 2f
-Cw_enp enp vss 2f
-Cw_l2x l2x vss 1f
-Cw_ennb ennb vss 2f
-Cw_enn enn vss 2f
-Cw_l4x l4x vss 1f
-Cw_vgp vgp vss 5f
-Cw_vgn vgn vss 5f
-Cw_bit bit vss 5f
-Cw_bitb bitb vss 5f
-Cw_tm_open tm_open vss 5f
+* Every node carries at least 10 fF, and the steering nodes ns and ps, which join three switches and
+* a cascode, carry 20 fF. With 1 to 3 fF the switch-gate edges stalled long transients with
+* timestep-too-small errors.
+Cw_idac idac vss 10f
+Cw_nrx nrx vss 10f
+Cw_nmx nmx vss 10f
+Cw_nm2x nm2x vss 10f
+Cw_pgr pgr vss 10f
+Cw_prx prx vss 10f
+Cw_pr2x pr2x vss 10f
+Cw_nb nb vss 10f
+Cw_pb pb vss 10f
+Cw_ng ng vss 10f
+Cw_pg pg vss 10f
+Cw_fast fast vss 10f
+Cw_fastb fastb vss 10f
+Cw_timer timer vss 10f
+Cw_ns ns vss 20f
+Cw_nsx nsx vss 10f
+Cw_ps ps vss 20f
+Cw_psx psx vss 10f
+Cw_tmb tmb vss 10f
+Cw_enpb enpb vss 10f
+Cw_enp enp vss 10f
+Cw_l2x l2x vss 10f
+Cw_ennb ennb vss 10f
+Cw_enn enn vss 10f
+Cw_l4x l4x vss 10f
+Cw_vgp vgp vss 10f
+Cw_vgn vgn vss 10f
+Cw_bit bit vss 10f
+Cw_bitb bitb vss 10f
+Cw_tm_open tm_open vss 10f
 .ends

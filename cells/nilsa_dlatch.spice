@@ -26,13 +26,13 @@ XOCN bitb x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=
 XOCP bitb x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u $ drives the DAC switches
 
 * wire loads
-Cw_clk clk vss 3f
-Cw_clkb clkb vss 3f
-Cw_clki clki vss 3f
-Cw_d d vss 3f
-Cw_db db vss 3f
-Cw_x x vss 2f
-Cw_y y vss 2f
+Cw_clk clk vss 5f
+Cw_clkb clkb vss 5f
+Cw_clki clki vss 5f
+Cw_d d vss 5f
+Cw_db db vss 5f
+Cw_x x vss 5f
+Cw_y y vss 5f
 Cw_bit bit vss 5f
 Cw_bitb bitb vss 5f
 .ends nilsa_dlatch

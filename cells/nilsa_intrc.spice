@@ -130,38 +130,38 @@ Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 Cw_zp zp vss 5f
 Cw_zn zn vss 5f
-Cw_s0p s0p vss 3f
-Cw_s0n s0n vss 3f
-Cw_s1p s1p vss 3f
-Cw_s1n s1n vss 3f
-Cw_s2p s2p vss 3f
-Cw_s2n s2n vss 3f
-Cw_rp rp vss 3f
-Cw_rn rn vss 3f
+Cw_s0p s0p vss 5f
+Cw_s0n s0n vss 5f
+Cw_s1p s1p vss 5f
+Cw_s1n s1n vss 5f
+Cw_s2p s2p vss 5f
+Cw_s2n s2n vss 5f
+Cw_rp rp vss 5f
+Cw_rn rn vss 5f
 Cw_bigp bigp vss 5f
 Cw_bign bign vss 5f
 Cw_smallp smallp vss 5f
 Cw_smalln smalln vss 5f
-Cw_ncap0 ncap0 vss 2f
-Cw_ncap1 ncap1 vss 2f
-Cw_ncap2 ncap2 vss 2f
-Cw_nreset nreset vss 2f
-Cw_nbig nbig vss 2f
-Cw_nneg nneg vss 2f
-Cw_nselbp nselbp vss 2f
-Cw_nselbn nselbn vss 2f
-Cw_nselsp nselsp vss 2f
-Cw_nselsn nselsn vss 2f
-Cw_selbp selbp vss 2f
-Cw_selbn selbn vss 2f
-Cw_selsp selsp vss 2f
-Cw_selsn selsn vss 2f
-Cw_dbp1 dbp1 vss 1f
-Cw_dbp2 dbp2 vss 1f
-Cw_dbn1 dbn1 vss 1f
-Cw_dbn2 dbn2 vss 1f
-Cw_dsp1 dsp1 vss 1f
-Cw_dsp2 dsp2 vss 1f
-Cw_dsn1 dsn1 vss 1f
-Cw_dsn2 dsn2 vss 1f
+Cw_ncap0 ncap0 vss 5f
+Cw_ncap1 ncap1 vss 5f
+Cw_ncap2 ncap2 vss 5f
+Cw_nreset nreset vss 5f
+Cw_nbig nbig vss 5f
+Cw_nneg nneg vss 5f
+Cw_nselbp nselbp vss 5f
+Cw_nselbn nselbn vss 5f
+Cw_nselsp nselsp vss 5f
+Cw_nselsn nselsn vss 5f
+Cw_selbp selbp vss 5f
+Cw_selbn selbn vss 5f
+Cw_selsp selsp vss 5f
+Cw_selsn selsn vss 5f
+Cw_dbp1 dbp1 vss 5f
+Cw_dbp2 dbp2 vss 5f
+Cw_dbn1 dbn1 vss 5f
+Cw_dbn2 dbn2 vss 5f
+Cw_dsp1 dsp1 vss 5f
+Cw_dsp2 dsp2 vss 5f
+Cw_dsn1 dsn1 vss 5f
+Cw_dsn2 dsn2 vss 5f
 .ends nilsa_intrc

@@ -30,9 +30,9 @@ Cw_inp inp vss 10f
 Cw_inn inn vss 10f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
-Cw_bp1 bp1 vss 3f
-Cw_bn1 bn1 vss 3f
+Cw_bp1 bp1 vss 5f
+Cw_bn1 bn1 vss 5f
 Cw_cpp cpp vss 5f
 Cw_cpn cpn vss 5f
-Cw_nbyp nbyp vss 2f
+Cw_nbyp nbyp vss 5f
 .ends nilsa_passive

@@ -25,13 +25,13 @@ XIEN nen en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u p
 XIEP nen en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
 
 * wire loads
-Cw_top top vss 3f
-Cw_bot bot vss 3f
-Cw_lsp lsp vss 2f
-Cw_lsn lsn vss 2f
+Cw_top top vss 5f
+Cw_bot bot vss 5f
+Cw_lsp lsp vss 5f
+Cw_lsn lsn vss 5f
 Cw_bigp bigp vss 5f
 Cw_bign bign vss 5f
 Cw_smallp smallp vss 5f
 Cw_smalln smalln vss 5f
-Cw_nen nen vss 2f
+Cw_nen nen vss 5f
 .ends nilsa_trimref

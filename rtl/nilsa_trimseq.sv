@@ -43,7 +43,8 @@ module nilsa_trimseq #(
   // number of midpoints (7 + 2j)*S that lie below 10*S_NOM, each compared as
   // S against a constant. A midpoint that lands exactly on 10*S_NOM is not
   // counted, which gives a tie to the lower k. A zero sum ties every code and
-  // selects 000.
+  // selects 000. sum is used only at the negative trip, where counter holds
+  // the negative count.
   assign sum = {1'b0, count_pos} + {1'b0, counter};
 
   always_comb begin
