@@ -15,7 +15,7 @@ The comparator samples on the rising clock edge, and the D-latch passes its deci
 
 ## Results
 
-RESULTS_TABLE
+The figures of the first signoff run are entered here once it has finished.
 
 ## Using it
 

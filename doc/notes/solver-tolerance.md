@@ -4,4 +4,4 @@ To speed up the whole-modulator transient, reltol was raised to 1e-3. The `compa
 
 Cause: with reltol = 1e-3 the Newton tolerance at 0.6 V is 0.6 mV, the size of the comparator inputs that matter. With reltol = 1e-4 the comparator resolved +-0.3 mV to +-5 mV correctly at slow, with and without the input capacitors.
 
-Fix: every configuration keeps reltol = 1e-4, and the longer run time is accepted. The 1 pF input capacitors stay, to hold the common-mode kick on the passive section's output to a few mV.
+Fix: reltol stays at 1e-4 or tighter (the configurations now use 1e-5, see the note on timestep failures), and the longer run time is accepted. The 1 pF input capacitors stay, to hold the common-mode kick on the passive section's output to a few mV.

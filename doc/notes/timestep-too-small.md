@@ -1,7 +1,9 @@
 # Transients stopped with 'timestep too small'
 
-Whole-modulator transients stopped after 2 to 1100 us with 'Timestep too small', mostly naming node clk. Changing the clock source impedance, its edge time, the integration method, xmu, abstol or a smooth clock source only moved the failure to another time.
+Whole-modulator transients stopped after 2 to 1100 us with 'Timestep too small', mostly naming node clk. The comparator alone, clocked with a 3 mV sine through 50 kohm, failed the same way after 266 to 1700 us. The D-latch, bias and DAC together, driven by pulses, ran 2000 us without a failure.
 
-Cause: nodes of almost no capacitance in `nilsa_dac`. Its wire loads were 1 to 3 fF, on nodes such as the steering nodes between each current source and its three switches, the self-cascode midpoints and the steering gates. The switch-gate edges kicked them by a large part of the supply, and Newton could not follow at some steps. With a stub DAC the same deck ran 300 us at fast. Keeping the DAC but giving each of its nodes at least 10 fF also ran 300 us at fast, while a plain-resistor filter, direct switch drive or single-device current sources each still failed within 4 us.
+What did not help: the clock source impedance or edge time, a smooth tanh clock, gear or backward Euler on the whole circuit, xmu, itl4, gmin, a different rshunt, the KLU solver, and larger wire loads on the comparator (failure at 1700 us). Looser tolerances made it worse: abstol = 1e-9 with vntol = 1e-5 failed at 14 us, and reltol = 3e-4 at 2 us.
 
-Fix: every wire load in `nilsa_dac` is at least 10 fF, and the steering nodes carry 20 fF, which is what they will carry once drawn. The configurations also set `rshunt=1e12` (1 TOhm from every node to ground, 0.6 pA at mid-supply), because the capacitor units of an unselected code bit are left floating behind their switches.
+Cause, as far as the runs show: a loosely converged time point is accepted around the comparator's regeneration, and from it Newton cannot continue at any step size. The failing times sit 1 to 2 ns into a falling clock edge, when the comparator starts its precharge.
+
+Fix: reltol = 1e-5 in the [spice] options. The comparator alone then ran 2000 us, and the whole modulator at tt passed the 100 us that failed at 23 us before, at about 1.3 s a clock on a loaded machine. chgtol = 1e-17 also passed both, but ran slower. The configurations also keep `rshunt=1e12` (1 TOhm from every node to ground, 0.6 pA at mid-supply), because the capacitor units of an unselected code bit float behind their switches, and `nilsa_dac` gives each node at least 10 fF of wire load (20 fF on the steering nodes).
