@@ -5,7 +5,7 @@ COSIM_RTL     := rtl/nilsa_trimseq_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/nilsa_trimseq_cosim.so
 
-.PHONY: setup convert test cosim lint clean
+.PHONY: setup convert test review cosim lint clean
 
 PYTHON ?= python3
 
@@ -21,6 +21,12 @@ convert: setup cosim
 test: setup cosim
 	$(PYTHON) -m pytest -v tests/
 	signoff run signoff/nilsa.toml
+
+# Print the design review's own figures that no locked row judges
+review: setup
+	for corner in tt slow fast; do \
+		signoff sim signoff/nilsa.toml dac_noise --corner $$corner || exit 1; \
+	done
 
 cosim: $(COSIM_LIB)
 

@@ -41,6 +41,16 @@ tran 10n $&tstop 0 100n
 wrdata bits_neg.txt v(bit)
 
 * run record for the post script
-shell printf 'period %s\nt0 %s\nskip %s\nclocks %s\nsignal_hz 3500\nvdd %s\ndc_volts 0.25\ndc_t0 %s\ndc_clocks %s\ndc_skip %s\n' $&tclk 0 $&skip $&clocks $&vsupply 0 $&dcclocks $&dcskip > run_info.txt
+* Write it with echo, because ngspice does not pass a shell redirection through its shell command.
+echo "period $&tclk" > run_info.txt
+echo "t0 0" >> run_info.txt
+echo "skip $&skip" >> run_info.txt
+echo "clocks $&clocks" >> run_info.txt
+echo "signal_hz 3500" >> run_info.txt
+echo "vdd $&vsupply" >> run_info.txt
+echo "dc_volts 0.25" >> run_info.txt
+echo "dc_t0 0" >> run_info.txt
+echo "dc_clocks $&dcclocks" >> run_info.txt
+echo "dc_skip $&dcskip" >> run_info.txt
 .endc
 .end

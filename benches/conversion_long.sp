@@ -26,6 +26,12 @@ echo "int_peak_p_v = $&int_peak_p_v"
 echo "int_peak_n_v = $&int_peak_n_v"
 
 * run record for the post script
-shell printf 'period %s\nt0 %s\nskip %s\nclocks %s\nsignal_hz 3500\nvdd %s\n' $&tclk 0 $&skip $&clocks $&vsupply > run_info.txt
+* Write it with echo, because ngspice does not pass a shell redirection through its shell command.
+echo "period $&tclk" > run_info.txt
+echo "t0 0" >> run_info.txt
+echo "skip $&skip" >> run_info.txt
+echo "clocks $&clocks" >> run_info.txt
+echo "signal_hz 3500" >> run_info.txt
+echo "vdd $&vsupply" >> run_info.txt
 .endc
 .end

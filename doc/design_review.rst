@@ -35,7 +35,8 @@ nothing was simulated; each was then checked with the shortest run that could sh
        into the band at full size, 21 to 45 uV against 12 uV budgeted.
      - serious
      - Both DAC gate lines are filtered below 1 kHz, with a fast-start path for power-up.
-     - ``dac_noise`` prints the DAC noise referred to the input, an estimate from .noise.
+     - ``dac_noise`` (``make review``) prints the DAC noise referred to the input at each corner,
+       an estimate from .noise. It is 53 to 62 uV, over the 12 uV budget, and listed as open.
    * - F4
      - With Ra in rhigh the passive pole spread from 0.57 to 1.6 of typical, reaching 7 kHz at fast,
        and the comparator saw only 1.7 mV per quantiser unit at slow.
