@@ -44,7 +44,7 @@ Each of these two commands does its own set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make convert` | runs the whole transistor modulator at typical for 4096 clocks and prints its SNDR (`conversion_long.sndr_db`) |
+| `make convert` | runs the whole transistor modulator at typical for 4096 clocks and prints its SNDR (`conversion_long.sndr_db`); at present the transient stops at 617 us, as the results above say |
 | `make test` | runs the measurement tests, then `signoff run signoff/nilsa.toml` on every bench and corner |
 | `make review` | prints the DAC noise estimate from .noise at each corner, which no locked row judges |
 
