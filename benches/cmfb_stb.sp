@@ -18,7 +18,7 @@ IBP 0 outp dc 0 ac 0
 IBN 0 outn dc 0 ac 0
 
 * integrator network at code 010, passive section, comparator, DAC with the loop running (bit static)
-XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 {vdd} 0 0 0 0 0 nilsa_intrc
+XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 {vdd} 0 0 0 0 0 0 nilsa_intrc
 CBP bp 0 1p
 CBN bn 0 1p
 CSP spp 0 1p
@@ -28,15 +28,24 @@ XCMP vdd 0 0 pasp pasn q qb nilsa_comp
 XDAC vdd 0 idac vgp vgn dbit dbitb 0 nilsa_dac
 VBIT dbit 0 {vdd}
 * differential DC servo into the virtual grounds for the operating point only, since the C array blocks DC
+* The servo's time constant is 1 kohm times 1 MF. With 1 Gohm, the gmin that ngspice steps in at node lf
+* opened the servo, and at slow the operating point fell back to a transient one with the DAC's PMOS reference off.
 EDIF dd 0 outp outn 1
-RSV dd lf 1G
-CSV lf 0 1
+RSV dd lf 1k
+CSV lf 0 1meg
 GSP vgp 0 lf 0 1m
 GSN 0 vgn lf 0 1m
 VBITB dbitb 0 0
 
 .control
 set num_threads=1
+
+* output common mode at the operating point
+op
+let out_cm = (v(outp) + v(outn))/2
+let cm_error = 1000*(out_cm - v(vdd)/2)
+echo "out_cm_v = $&out_cm"
+echo "cm_error_mv = $&cm_error"
 
 * voltage injection
 ac dec 20 1k 100meg
@@ -57,7 +66,10 @@ let ti = -ix/iy
 * Middlebrook's combination of the two ratios
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
-let tph = 180/pi*cph(t)
+* Take the phase modulo 360 degrees. With the loop open, the tail's output conductance and the C array
+* feed the output common mode back to the first stage in phase, so at fast the phase rises through
+* 180 degrees near 15 kHz, where the loop gain is still above 50 dB.
+let tph = 180/pi*ph(t)
 meas ac crossover_hz when tdb=0
 meas ac phase_at_crossover find tph when tdb=0
 let pm = 180 + phase_at_crossover

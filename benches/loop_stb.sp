@@ -17,7 +17,7 @@ IBP 0 ao_p dc 0 ac 0
 IBN 0 ao_n dc 0 ac 0
 
 * integrator network at code 010, passive section, comparator, DAC with the loop running (bit static)
-XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 {vdd} 0 0 0 0 0 nilsa_intrc
+XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 {vdd} 0 0 0 0 0 0 nilsa_intrc
 CBP bp 0 1p
 CBN bn 0 1p
 CSP spp 0 1p
@@ -27,9 +27,10 @@ XCMP vdd 0 0 pasp pasn q qb nilsa_comp
 XDAC vdd 0 idac vgp vgn dbit dbitb 0 nilsa_dac
 VBIT dbit 0 {vdd}
 * differential DC servo into the virtual grounds for the operating point only, since the C array blocks DC
+* The servo's time constant is 1 kohm times 1 MF, so the gmin that ngspice steps in cannot open it.
 EDIF dd 0 outp outn 1
-RSV dd lf 1G
-CSV lf 0 1
+RSV dd lf 1k
+CSV lf 0 1meg
 GSP vgp 0 lf 0 1m
 GSN 0 vgn lf 0 1m
 VBITB dbitb 0 0

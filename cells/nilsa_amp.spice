@@ -15,19 +15,17 @@ XM2C o1p vcas d1p vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=42u ps=42u
 XMD vcas vcas tail vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rides on the tail, keeps about 0.15 V across the pair
 XMDP vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 0.5 uA into XMD
 
-* first-stage loads, gates at the sensed common mode
-XM3 o1n cm1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 3 uA, mirrors into the second stage
-XM4 o1p cm1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ matched to XM3
-XR1A o1n cm1 vss rhigh w=0.5u l=1545u b=0 $ 5 Mohm, above the PMOS output resistance so the gain holds
-XR1B o1p cm1 vss rhigh w=0.5u l=1545u b=0 $ matched to XR1A
+* first-stage loads, mirrors of the CMFB diode XM12
+* The CMFB sets the load current, so its loop runs through both stages and the Miller capacitors,
+* and the first stage has no common-mode resistors to load its output.
+XM3 o1n cd1 vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 2.75 uA, three 1 um fingers to match XM12
+XM4 o1p cd1 vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ matched to XM3
 
 * second stage
-XM6 outp o1n vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ 10/3 x XM3, 10 uA per side
+XM6 outp o1n vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ carries what XM8 sinks, gate near the XM3 gate
 XM7 outn o1p vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ matched to XM6
-XM8 outp iamp vss vss sg13_lv_nmos w=28u l=4u ng=7 ad=8.12p as=8.12p pd=58u ps=58u $ fixed 7 units of the 10 uA load
-XM9 outn iamp vss vss sg13_lv_nmos w=28u l=4u ng=7 ad=8.12p as=8.12p pd=58u ps=58u $ matched to XM8
-XM8C outp vcmfb vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ 2 to 3 uA steered by the CMFB, keeps its loop gain low
-XM9C outn vcmfb vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ matched to XM8C
+XM8 outp iamp vss vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.28p as=9.28p pd=66u ps=66u $ eight units, 9 uA, the whole second-stage current
+XM9 outn iamp vss vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.28p as=9.28p pd=66u ps=66u $ matched to XM8
 
 * Miller compensation, Rc above 1/gm2 so the zero is a lead
 XCCP o1n ccp cap_cmim w=36u l=36u $ 2 pF sets about 3 MHz of amplifier bandwidth
@@ -44,12 +42,11 @@ XRVB vref vss vss rhigh w=0.5u l=1240u b=0 $ matched to XRVT
 
 * common-mode amplifier
 XMCT ctail iamp vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ 2 uA tail
-XM10 cd1 cms ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ sense side
-XM11 cd2 vref ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ reference side
-XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode, 1 uA
-XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ diode, balances XM12
-XM14 vcmfb cd1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copies the sense current
-XM15 vcmfb vcmfb vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1 uA, drives XM8C and XM9C at 2:1
+XM10 cd1 cms ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ sense side, one unit
+XM11 cd2 vref ctail vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ reference side, two units
+XM11B cd1 vref ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ reference unit into XM12, halves the CMFB gain so the loop crosses near 1 MHz
+XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ 1 uA diode; XM3 then carries 2.75 uA, the pair's side current, at zero CM error
+XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ matched to XM12, equal drain voltages on both sides of the pair
 
 * wire loads
 Cw_tail tail vss 5f
@@ -59,7 +56,6 @@ Cw_vcas vcas vss 5f
 Cw_pbias pbias vss 5f
 Cw_o1n o1n vss 5f
 Cw_o1p o1p vss 5f
-Cw_cm1 cm1 vss 5f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 Cw_ccp ccp vss 5f
@@ -71,7 +67,6 @@ Cw_vref vref vss 5f
 Cw_ctail ctail vss 5f
 Cw_cd1 cd1 vss 5f
 Cw_cd2 cd2 vss 5f
-Cw_vcmfb vcmfb vss 5f
 Cw_iamp iamp vss 5f
 Cw_inp inp vss 5f
 Cw_inn inn vss 5f
