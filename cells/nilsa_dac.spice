@@ -66,7 +66,10 @@ XL4NB l4x tmb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.
 XL5P enn ennb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
 XL5N enn ennb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
 
-* steering switches, each also the outer cascode of its current
+* steering switches
+* An on switch is in triode, with a Vds of 3 to 38 mV against a Vdsat of 0.11 to 0.38 V at the
+* operating point at tt, slow and fast. It adds only its on-resistance, and the output resistance
+* (30 to 330 Mohm) is that of the self-cascoded sink and source.
 XSNP vgp enp ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit high: sink from vgp
 XSNN vgn enn ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit low: sink from vgn
 XSND vdd tm_open ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ trim mode: sink from vdd
