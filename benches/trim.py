@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # Nilsa trim bench
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "measure"))
+
+import spicerun  # noqa: E402
+from spicerun import BenchError, environment, require  # noqa: E402
 
 PERIOD = 976.5625e-9
 EDGE = 5e-9
@@ -20,54 +22,56 @@ MAX_CLOCKS = 2 * (RESET_CLOCKS + COUNT_CLOCKS) + 20
 RELEASE_CLOCKS = 3
 START_CLOCKS = 5
 
-# Rin times C(010)
-RC_NOMINAL = 500e3 * 3.91e-12
-AC_FREQUENCY = 10e3
 
 SEQUENCER_RTL = ROOT / "rtl" / "nilsa_trimseq.sv"
+COSIM_RTL = ROOT / "rtl" / "nilsa_trimseq_cosim.sv"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "nilsa_trimseq_cosim.so"
-LEVELS = ROOT / "cells" / "nilsa_mod.spice"
+LEVELS = spicerun.LEVELS
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+TAP_SELECTS = ["tm_big_pos", "tm_big_neg", "tm_small_pos", "tm_small_neg"]
 MODULATOR_PORTS = ("vdd vss inp inn clk bit cap2 cap1 cap0 "
-                   "tm_open tm_bypass tm_reset tm_ref tm_big tm_neg").split()
-INTEGRATOR_PORTS = ("vdd vss inp inn outp outn vgp vgn iamp bigp bign smallp smalln "
-                    "cap2 cap1 cap0 tm_reset tm_ref tm_big tm_neg").split()
-RC_NODES = ("source_p", "source_n", "feedback_p", "feedback_n", "tie_low")
+                   "tm_open tm_bypass tm_reset tm_ref").split() + TAP_SELECTS
+
+# Mismatch draws compared between the decks, the integrator's resistors and
+# capacitors and the amplifier's input pair, as device and parameter
+DRAWS = ([(f"n.xint.xnet.{name}.nr1", "nsmm_rsh")
+          for name in ("xrinp", "xrinn", "xrrp", "xrrn", "xrzp", "xrzn")]
+         + [(f"c.xint.xnet.xcu{side}{unit}.c1", "capacitance")
+            for side in "pn" for unit in range(1, 11)]
+         + [(f"n.xint.xamp.{name}.nsg13_lv_nmos", "delvto") for name in ("xm1", "xm2")])
+DRAW_TOLERANCE = 1e-6
 
 # Order of the wrapper's dout vector, highest bit first
 OUTPUTS = (["error", "done"]
            + [f"count_neg{bit}" for bit in range(7, -1, -1)]
            + [f"count_pos{bit}" for bit in range(7, -1, -1)]
            + ["code2", "code1", "code0"]
-           + ["tm_neg", "tm_big", "tm_ref", "tm_reset", "tm_bypass", "tm_open"])
-PINS = ["cap2", "cap1", "cap0", "tm_open", "tm_bypass", "tm_reset", "tm_ref", "tm_big", "tm_neg"]
+           + TAP_SELECTS[::-1]
+           + ["tm_ref", "tm_reset", "tm_bypass", "tm_open"])
+PINS = ["cap2", "cap1", "cap0", "tm_open", "tm_bypass", "tm_reset", "tm_ref"] + TAP_SELECTS
 PIN_SOURCES = {"cap2": "code2", "cap1": "code1", "cap0": "code0"}
 READOUTS = [name for name in OUTPUTS if not name.startswith("tm_")]
 
-FAILURES = [re.compile(r"^\s*Error\b", re.MULTILINE)] + [
-    re.compile(text, re.IGNORECASE) for text in (
-        r"simulation\(s\) aborted", r"timestep too small", r"singular matrix",
-        r"too many iterations", r"no simulations run")]
+# Transient settings, the second only after a 'timestep too small' stop
+TRIM_OPTIONS = ("method=gear reltol=1e-4 rshunt=1e12",
+                "method=trap reltol=1e-4 trtol=1 rshunt=1e12")
 
-
-class BenchError(Exception):
+class TimestepError(BenchError):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def nominal_sum():
-    text = SEQUENCER_RTL.read_text()
-    match = re.search(r"parameter\s+int\s+S_NOM\s*=\s*(\d+)", text)
-    if not match:
-        raise BenchError(f"no S_NOM default in {SEQUENCER_RTL}")
-    return int(match.group(1))
+    # Read the default from both files, because the library is built from the wrapper's.
+    values = set()
+    for path in (SEQUENCER_RTL, COSIM_RTL):
+        match = re.search(r"parameter\s+int\s+S_NOM\s*=\s*(\d+)", path.read_text())
+        if not match:
+            raise BenchError(f"no S_NOM default in {path}")
+        values.add(int(match.group(1)))
+    if len(values) != 1:
+        raise BenchError(f"the S_NOM defaults of {SEQUENCER_RTL.name} and {COSIM_RTL.name} differ")
+    return values.pop()
 
 
 def write_spiceinit(folder, pdk_root):
@@ -81,84 +85,38 @@ def write_spiceinit(folder, pdk_root):
 
 
 def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.cir"
+    print(f"trim: running {name}.cir", flush=True)
+    text, _ = spicerun.run(folder, name, deck, stops=True)
     log = folder / f"{name}.log"
-    path.write_text(deck)
-    print(f"trim: running {path.name}", flush=True)
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {path.name}, see {log}")
-    for pattern in FAILURES:
-        match = pattern.search(text)
-        if match:
-            raise BenchError(f"{path.name}: '{match.group(0).strip()}', see {log}")
-    readouts = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "readout":
-            try:
-                readouts[fields[1]] = float(fields[2])
-            except ValueError:
-                raise BenchError(f"{path.name}: unreadable value in '{line}'") from None
-    return readouts
+    stop = re.search(r"timestep too small; time = (\S+)", text, re.IGNORECASE)
+    if stop:
+        raise TimestepError(f"{name}.cir: 'timestep too small' at {stop.group(1).rstrip(',')} s, see {log}")
+    failure = spicerun.first_failure(text)
+    if failure:
+        raise BenchError(f"{name}.cir: '{failure}', see {log}")
+    return spicerun.readouts(text, name)
 
 
-def require(readouts, name, deck):
-    value = readouts.get(name)
-    if value is None or not math.isfinite(value):
-        raise BenchError(f"{deck}: no value for {name}")
-    return value
-
-
-def subckt_lines(path, name):
+def draw_echoes(prefix):
     lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, body = None, []
-    for line in lines:
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and fields[1] == name:
-            ports = fields[2:]
-        elif ports is not None and keyword == ".ends":
-            return ports, body
-        elif ports is not None:
-            body.append(fields)
-    raise BenchError(f"no subcircuit {name} in {path}")
+    for index, (device, parameter) in enumerate(DRAWS):
+        first, rest = device.split(".", 1)
+        lines.append(f"let value = @{first}.{prefix}{rest}[{parameter}]")
+        lines.append(f'echo "readout draw{index} $&value"')
+    return "\n".join(lines)
 
 
-def flat_modulator(connections):
-    ports, body = subckt_lines(LEVELS, "nilsa_mod")
-    if ports != MODULATOR_PORTS:
-        raise BenchError(f"nilsa_mod has ports {' '.join(ports)}, expected {' '.join(MODULATOR_PORTS)}")
-
-    lines, integrator = [], None
-    for fields in body:
-        if fields[0].startswith("."):
-            raise BenchError(f"nilsa_mod holds '{' '.join(fields)}', which cannot be flattened")
-        if set(fields) & set(RC_NODES):
-            raise BenchError(f"nilsa_mod uses a node name of the RC deck: {' '.join(fields)}")
-        renamed = [fields[0]] + [token if "=" in token else connections.get(token, token)
-                                 for token in fields[1:]]
-        if fields[0][0] in "xX" and fields[-1] == "nilsa_int":
-            integrator = dict(zip(INTEGRATOR_PORTS, renamed[1:-1]))
-        lines.append(" ".join(renamed))
-    if integrator is None:
-        raise BenchError("nilsa_mod holds no nilsa_int instance")
-    return "\n".join(lines), integrator
+def compare_draws(trim, rc):
+    for index, (device, parameter) in enumerate(DRAWS):
+        name = f"draw{index}"
+        first, second = require(trim, name, "trim"), require(rc, name, "rc")
+        scale = max(abs(first), abs(second), 1e-30)
+        if abs(first - second) > DRAW_TOLERANCE * scale:
+            raise BenchError(f"the RC deck drew {parameter} = {second:.6g} for {device}, "
+                             f"the trim deck {first:.6g}")
 
 
-def trim_deck(header, netlist, stdcell, vdd):
+def trim_deck(header, netlist, stdcell, vdd, options):
     half = vdd / 2
     release = (RELEASE_CLOCKS + 0.25) * PERIOD
     start = (START_CLOCKS + 0.25) * PERIOD
@@ -171,6 +129,7 @@ def trim_deck(header, netlist, stdcell, vdd):
     buffers = "\n".join(f"Xbuf_{pin} {pin} a_{pin} vdd 0 sg13g2_buf_1" for pin in PINS)
     echoes = "\n".join(f"let value = r_{name}[last]\necho \"readout {name} $&value\""
                        for name in READOUTS)
+    selects = " ".join(TAP_SELECTS)
 
     return f"""Nilsa trim with the sequencer in d_cosim
 .include {header}
@@ -179,7 +138,7 @@ def trim_deck(header, netlist, stdcell, vdd):
 .include {stdcell}
 * rshunt gives every node a DC path. Without it the run can stop on a
 * too-small timestep at a clock edge.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options {options}
 
 * supply ramp from zero
 * The run starts with uic. An operating point with the sequencer attached
@@ -197,9 +156,10 @@ Vrst rst_n 0 PWL(0 0 {release} 0 {release + EDGE} {{vdd}})
 Vstart start 0 PWL(0 0 {start} 0 {start + EDGE} {{vdd}} {start + PERIOD} {{vdd}} {start + PERIOD + EDGE} 0)
 
 * modulator
-* XMOD stays the first instance, so that it draws the same mismatch as the RC
-* deck. inp and inn are left open in trim mode, loaded only by the pad side.
-XMOD vdd 0 inp inn clk bit cap2 cap1 cap0 tm_open tm_bypass tm_reset tm_ref tm_big tm_neg nilsa_mod
+* XMOD must stay the first instance. ngspice draws mismatch in the order of
+* the instances, and the RC deck must draw the same values for its passives.
+* inp and inn are left open in trim mode, loaded only by the pad side.
+XMOD vdd 0 inp inn clk bit cap2 cap1 cap0 tm_open tm_bypass tm_reset tm_ref {selects} nilsa_mod
 Cinp inp 0 1p
 Cinn inn 0 1p
 
@@ -226,62 +186,7 @@ let last = length(time) - 1
 let value = time[last]
 echo "readout time $&value"
 {echoes}
-quit
-.endc
-.end
-"""
-
-
-def rc_deck(header, netlist, code):
-    levels = {f"cap{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
-    low = {name: "tie_low" for name in ("clk", "tm_bypass", "tm_reset", "tm_ref", "tm_big", "tm_neg")}
-    body, integrator = flat_modulator({"vss": "0", **low})
-    outp, outn = integrator["outp"], integrator["outn"]
-    vgp, vgn = integrator["vgp"], integrator["vgn"]
-
-    return f"""Nilsa integrator RC at the selected code
-.include {header}
-.include {netlist}
-.include {LEVELS}
-.options method=gear reltol=1e-4 rshunt=1e12
-
-* modulator body at the top level
-* Its instances come first and in the order of nilsa_mod, so they draw the
-* same mismatch as XMOD in the trim deck.
-{body}
-
-* supply and fixed levels, loop open, comparator clock low
-Vdd vdd 0 {{vdd}}
-Vlow tie_low 0 0
-Vopen tm_open 0 {{vdd}}
-Vcap2 cap2 0 {levels['cap2']}
-Vcap1 cap1 0 {levels['cap1']}
-Vcap0 cap0 0 {levels['cap0']}
-
-* differential drive through 1 kohm
-Vinp source_p 0 DC {{vdd/2}} AC 0.5
-Vinn source_n 0 DC {{vdd/2}} AC 0.5 180
-Rsp source_p inp 1k
-Rsn source_n inn 1k
-
-* DC path for the operating point
-* With the loop open the integrator has no DC feedback, so any offset would
-* rail it. Each inductor closes the loop at DC through Rrst's value, as the
-* reset switch does, and shifts C by under 1e-7 at 10 kHz. A bare inductor
-* lets the operating point settle with both outputs near vss.
-Lfbp {outn} feedback_p 1e9
-Rfbp feedback_p {vgp} 500k
-Lfbn {outp} feedback_n 1e9
-Rfbn feedback_n {vgn} 500k
-
-.control
-save inp inn {outp} {outn}
-ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
-let gain = (v({outp}) - v({outn})) / (v(inp) - v(inn))
-let value = mag(gain)
-echo "readout gain $&value"
-let value = 180 / pi * cph(gain)
-echo "readout phase $&value"
+{draw_echoes("xmod.")}
 quit
 .endc
 .end
@@ -307,28 +212,47 @@ def main():
     write_spiceinit(folder, pdk_root)
 
     # Run the trim
-    readouts = run_ngspice(folder, "trim", trim_deck(header, netlist, stdcell, vdd))
-    bits = {name: require(readouts, name, "trim") > 0.5 for name in READOUTS}
-    end = require(readouts, "time", "trim")
+    # A PSP103 gate-current NaN can stop the run at a clock edge (see
+    # doc/notes/timestep-too-small.md). The trim is then rerun once from the
+    # start with trap in place of gear. Gear with trtol = 1 stopped at the same
+    # clock edge at slow, because the edge's breakpoints set the steps there.
+    for attempt, options in enumerate(TRIM_OPTIONS):
+        name = "trim" if attempt == 0 else f"trim_rerun{attempt}"
+        try:
+            trim_readouts = run_ngspice(folder, name, trim_deck(header, netlist, stdcell, vdd, options))
+            break
+        except TimestepError as error:
+            if attempt == len(TRIM_OPTIONS) - 1:
+                raise
+            print(f"trim: {error}, rerunning with {TRIM_OPTIONS[attempt + 1]}", flush=True)
+    print(f"trim: transient with {options}", flush=True)
+    bits = {name: require(trim_readouts, name, "trim") > 0.5 for name in READOUTS}
+    end = require(trim_readouts, "time", "trim")
     print(f"trim: sequencer stopped after {end / PERIOD:.1f} clocks", flush=True)
     if not bits["done"]:
         raise BenchError(f"the sequencer did not finish within {MAX_CLOCKS} clocks")
     count_pos = sum(bits[f"count_pos{bit}"] << bit for bit in range(8))
     count_neg = sum(bits[f"count_neg{bit}"] << bit for bit in range(8))
     code = sum(bits[f"code{bit}"] << bit for bit in range(3))
-    print(f"trim: counts {count_pos} and {count_neg}, code {code:03b}", flush=True)
+    print(f"trim: counts {count_pos} and {count_neg}, code {code:03b} against S_NOM {s_nom}", flush=True)
     if bits["error"]:
         raise BenchError(f"the sequencer raised error (counts {count_pos} and {count_neg})")
 
     # Measure RC at the selected code
-    readouts = run_ngspice(folder, "rc", rc_deck(header, netlist, code))
-    gain = require(readouts, "gain", "rc")
-    phase = require(readouts, "phase", "rc")
-    print(f"trim: gain {gain:.4g} at {AC_FREQUENCY:g} Hz, phase {phase:.2f} deg", flush=True)
-    if gain <= 0:
-        raise BenchError(f"rc: gain {gain} is not positive")
-    # Rz puts a zero at 252 kHz, which moves |H| by under 0.1% at 10 kHz.
-    rc = 1 / (2 * math.pi * AC_FREQUENCY * gain)
+    ports, _ = spicerun.subckt_lines(LEVELS, "nilsa_mod")
+    if ports != MODULATOR_PORTS:
+        raise BenchError(f"nilsa_mod has ports {' '.join(ports)}, expected {' '.join(MODULATOR_PORTS)}")
+    rc_readouts = run_ngspice(folder, "rc", spicerun.integrator_rc_deck(header, netlist, code, draw_echoes("")))
+    gain = require(rc_readouts, "gain", "rc")
+    phase = require(rc_readouts, "phase", "rc")
+
+    # Check that both decks drew the same mismatch
+    compare_draws(trim_readouts, rc_readouts)
+    rin_p, rin_n = require(rc_readouts, "draw0", "rc"), require(rc_readouts, "draw1", "rc")
+    print(f"trim: the decks agree on {len(DRAWS)} mismatch draws "
+          f"(nsmm_rsh of XRINP {rin_p:.4g}, XRINN {rin_n:.4g})", flush=True)
+    print(f"trim: gain {gain:.4g} at {spicerun.RC_FREQUENCY:g} Hz, phase {phase:.2f} deg", flush=True)
+    rc = spicerun.rc_from_gain(gain)
 
     # Compare with the measurement code
     from nilsa_measure.trimcode import rc_error_pct, trim_code
@@ -339,7 +263,7 @@ def main():
     print(f"count_neg = {count_neg}")
     print(f"s_counts = {count_pos + count_neg}")
     print(f"rc_s = {rc:.6g}")
-    print(f"rc_error_pct = {rc_error_pct(rc, RC_NOMINAL):.4g}")
+    print(f"rc_error_pct = {rc_error_pct(rc, spicerun.RC_NOMINAL):.4g}")
     print(f"code_agrees = {int(code == expected)}")
     return 0
 

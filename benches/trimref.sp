@@ -20,9 +20,15 @@ op
 let vbig = v(bigp) - v(bign)
 let vsmall = v(smallp) - v(smalln)
 let ratio = vbig/vsmall
-let ratio_error_pct = abs(ratio/32 - 1)*100
+* error against the design ratio of 35
+let ratio_error_pct = abs(ratio/35 - 1)*100
 let vbig_v = vbig
+let vsmall_mv = vsmall*1e3
+* supply current of one ladder, the two copies draw alike
+let ladder_ua = -i(vdd)/2*1e6
 echo "vbig_v = $&vbig_v"
+echo "vsmall_mv = $&vsmall_mv"
+echo "ladder_ua = $&ladder_ua"
 echo "ratio = $&ratio"
 echo "ratio_error_pct = $&ratio_error_pct"
 .endc

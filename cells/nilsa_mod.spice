@@ -1,14 +1,14 @@
 * nilsa_mod modulator level
 .include nilsa_int.spice
 
-.subckt nilsa_mod vdd vss inp inn clk bit cap2 cap1 cap0 tm_open tm_bypass tm_reset tm_ref tm_big tm_neg
+.subckt nilsa_mod vdd vss inp inn clk bit cap2 cap1 cap0 tm_open tm_bypass tm_reset tm_ref tm_big_pos tm_big_neg tm_small_pos tm_small_neg
 
 * bias and trim reference
 XBIAS vdd vss iamp idac nilsa_bias
 XREF vdd vss tm_ref bigp bign smallp smalln nilsa_trimref
 
 * loop filter
-XINT vdd vss inp inn intp intn vgp vgn iamp bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_ref tm_big tm_neg nilsa_int
+XINT vdd vss inp inn intp intn vgp vgn iamp bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_big_pos tm_big_neg tm_small_pos tm_small_neg nilsa_int
 XPAS intp intn pasp pasn tm_bypass vdd vss nilsa_passive
 
 * quantiser, half-period delay and DAC

@@ -5,20 +5,20 @@
 XMEP top nen vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=42u ps=42u $ about 100 ohm, equal drop at both ends keeps the taps centred
 XMEN bot en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ about 100 ohm
 
-* ladder in 250 ohm units: 64, 31, 2, 31, 64
-* The big taps are vdd/3 apart and the small taps vdd/96, so Vbig/Vs = 32 at any supply.
-* Each length includes the 35 ohm head of an rppd of w = 2 um (129.2 ohm/um).
-XRL1 top bigp vss rppd w=2u l=123.55u b=0 $ 16 kohm, 64 units
-XRL2 bigp lsp vss rppd w=2u l=59.70u b=0 $ 7.75 kohm, 31 units
-XRL3 lsp lsn vss rppd w=2u l=3.599u b=0 $ 500 ohm, 2 units
-XRL4 lsn bign vss rppd w=2u l=59.70u b=0 $ 7.75 kohm, 31 units
-XRL5 bign bot vss rppd w=2u l=123.55u b=0 $ 16 kohm, 64 units
+* ladder in 250 ohm units: 61, 34, 2, 34, 61
+* The big taps are 70/192 of vdd apart and the small taps vdd/96, so Vbig/Vs = 35 at any supply.
+* Each length includes the rppd head, 35 ohm at w = 2 um (129.2 ohm/um) and 7 ohm at w = 10 um (25.97 ohm/um).
+XRL1 top bigp vss rppd w=2u l=117.74u b=0 $ 15.25 kohm, 61 units
+XRL2 bigp lsp vss rppd w=2u l=65.51u b=0 $ 8.5 kohm, 34 units
+XRL3 lsp lsn vss rppd w=10u l=18.986u b=0 $ 500 ohm, 2 units, 10 um wide to cut the head share and the mismatch of Vs
+XRL4 lsn bign vss rppd w=2u l=65.51u b=0 $ 8.5 kohm, 34 units
+XRL5 bign bot vss rppd w=2u l=117.74u b=0 $ 15.25 kohm, 61 units
 
 * series resistors on the small taps
-* They raise the small pair's differential source resistance from 0.5 to 10.7 kohm, equal to the big pair's,
+* They raise the small pair's differential source resistance from 0.5 to 11.15 kohm, equal to the big pair's,
 * so a load of 2 Rin divides both taps alike.
-XRSP lsp smallp vss rppd w=2u l=39.17u b=0 $ 5.10 kohm
-XRSN lsn smalln vss rppd w=2u l=39.17u b=0 $ matched to XRSP
+XRSP lsp smallp vss rppd w=2u l=40.97u b=0 $ 5.33 kohm
+XRSN lsn smalln vss rppd w=2u l=40.97u b=0 $ matched to XRSP
 
 * inverter for the PMOS enable
 XIEN nen en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter

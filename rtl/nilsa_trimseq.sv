@@ -1,7 +1,7 @@
 // Nilsa trim sequencer
 
 module nilsa_trimseq #(
-    parameter int S_NOM = 126
+    parameter int S_NOM = 204
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -11,8 +11,10 @@ module nilsa_trimseq #(
     output logic       tm_bypass,
     output logic       tm_reset,
     output logic       tm_ref,
-    output logic       tm_big,
-    output logic       tm_neg,
+    output logic       tm_big_pos,
+    output logic       tm_big_neg,
+    output logic       tm_small_pos,
+    output logic       tm_small_neg,
     output logic [2:0] code,
     output logic [7:0] count_pos,
     output logic [7:0] count_neg,
@@ -23,6 +25,13 @@ module nilsa_trimseq #(
   localparam logic [7:0] RESET_LAST = 8'd31;
   localparam logic [7:0] COUNT_LAST = 8'd255;
   localparam logic [2:0] CODE_NOMINAL = 3'b010;
+
+  // One-hot tap selects, in the order {small_neg, small_pos, big_neg, big_pos}
+  localparam logic [3:0] TAP_NONE = 4'b0000;
+  localparam logic [3:0] TAP_BIG_POS = 4'b0001;
+  localparam logic [3:0] TAP_BIG_NEG = 4'b0010;
+  localparam logic [3:0] TAP_SMALL_POS = 4'b0100;
+  localparam logic [3:0] TAP_SMALL_NEG = 4'b1000;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -37,6 +46,9 @@ module nilsa_trimseq #(
   logic       start_q;
   logic [8:0] sum;
   logic [2:0] selected;
+  logic [3:0] tap;
+
+  assign {tm_small_neg, tm_small_pos, tm_big_neg, tm_big_pos} = tap;
 
   // Select the code
   // The error |(3 + k)*S - 5*S_NOM| is V-shaped in k, so the best k is the
@@ -68,8 +80,7 @@ module nilsa_trimseq #(
       tm_bypass <= 1'b0;
       tm_reset  <= 1'b0;
       tm_ref    <= 1'b0;
-      tm_big    <= 1'b0;
-      tm_neg    <= 1'b0;
+      tap       <= TAP_NONE;
       code      <= CODE_NOMINAL;
       count_pos <= '0;
       count_neg <= '0;
@@ -87,8 +98,7 @@ module nilsa_trimseq #(
             tm_bypass <= 1'b1;
             tm_ref    <= 1'b1;
             tm_reset  <= 1'b1;
-            tm_big    <= 1'b1;
-            tm_neg    <= 1'b1;
+            tap       <= TAP_BIG_NEG;
             code      <= CODE_NOMINAL;
             count_pos <= '0;
             count_neg <= '0;
@@ -102,8 +112,7 @@ module nilsa_trimseq #(
             state    <= POS_RAMP;
             counter  <= '0;
             tm_reset <= 1'b0;
-            tm_big   <= 1'b0;
-            tm_neg   <= 1'b0;
+            tap      <= TAP_SMALL_POS;
           end else begin
             counter <= counter + 8'd1;
           end
@@ -115,7 +124,7 @@ module nilsa_trimseq #(
             counter   <= '0;
             count_pos <= counter;
             tm_reset  <= 1'b1;
-            tm_big    <= 1'b1;
+            tap       <= TAP_BIG_POS;
           end else if (counter == COUNT_LAST) begin
             state     <= IDLE;
             count_pos <= counter;
@@ -124,6 +133,7 @@ module nilsa_trimseq #(
             tm_open   <= 1'b0;
             tm_bypass <= 1'b0;
             tm_ref    <= 1'b0;
+            tap       <= TAP_NONE;
           end else begin
             counter <= counter + 8'd1;
           end
@@ -134,8 +144,7 @@ module nilsa_trimseq #(
             state    <= NEG_RAMP;
             counter  <= '0;
             tm_reset <= 1'b0;
-            tm_big   <= 1'b0;
-            tm_neg   <= 1'b1;
+            tap      <= TAP_SMALL_NEG;
           end else begin
             counter <= counter + 8'd1;
           end
@@ -150,7 +159,7 @@ module nilsa_trimseq #(
             tm_open   <= 1'b0;
             tm_bypass <= 1'b0;
             tm_ref    <= 1'b0;
-            tm_neg    <= 1'b0;
+            tap       <= TAP_NONE;
           end else if (counter == COUNT_LAST) begin
             state     <= IDLE;
             count_neg <= counter;
@@ -159,7 +168,7 @@ module nilsa_trimseq #(
             tm_open   <= 1'b0;
             tm_bypass <= 1'b0;
             tm_ref    <= 1'b0;
-            tm_neg    <= 1'b0;
+            tap       <= TAP_NONE;
           end else begin
             counter <= counter + 8'd1;
           end
