@@ -1,37 +1,37 @@
 * nilsa_intrc integrator network
-.subckt nilsa_intrc vdd vss inp inn vgp vgn outp outn bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_ref tm_big tm_neg
+.subckt nilsa_intrc vdd vss inp inn vgp vgn outp outn bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_big_pos tm_big_neg tm_small_pos tm_small_neg
 
 * input resistors
 XRINP inp vgp vss rppd w=1u l=1946u b=0 $ 500 kohm, sets full scale with Idac and the RC product
 XRINN inn vgn vss rppd w=1u l=1946u b=0 $ matched to XRINP
 
 * zero resistors in series with the whole array, so Rz*C follows the trim
-XRZP zp outn vss rppd w=1u l=627u b=0 $ 161 kohm, Rz*C(010) = 0.646 T
-XRZN zn outp vss rppd w=1u l=627u b=0 $ matched to XRZP
+XRZP zp outn vss rppd w=1u l=540u b=0 $ 139.5 kohm, Rz*C(010) = 0.84 T, more lead than 0.646 T for the amplifier's settling
+XRZN zn outp vss rppd w=1u l=540u b=0 $ matched to XRZP
 
 * capacitor array, positive side: 3 fixed units and 1, 2, 4 switched
-XCUP1 vgp zp cap_cmim w=22.78u l=22.78u $ unit 0.782 pF, C(010) = 5 units = 3.91 pF
-XCUP2 vgp zp cap_cmim w=22.78u l=22.78u $ unit
-XCUP3 vgp zp cap_cmim w=22.78u l=22.78u $ unit
-XCUP4 vgp s0p cap_cmim w=22.78u l=22.78u $ code bit 0
-XCUP5 vgp s1p cap_cmim w=22.78u l=22.78u $ code bit 1
-XCUP6 vgp s1p cap_cmim w=22.78u l=22.78u $ code bit 1
-XCUP7 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUP8 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUP9 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUP10 vgp s2p cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUP1 vgp zp cap_cmim w=27.9u l=27.9u $ unit 1.173 pF, C(010) = 5 units = 5.865 pF keeps the Rz step and the swing small
+XCUP2 vgp zp cap_cmim w=27.9u l=27.9u $ unit
+XCUP3 vgp zp cap_cmim w=27.9u l=27.9u $ unit
+XCUP4 vgp s0p cap_cmim w=27.9u l=27.9u $ code bit 0
+XCUP5 vgp s1p cap_cmim w=27.9u l=27.9u $ code bit 1
+XCUP6 vgp s1p cap_cmim w=27.9u l=27.9u $ code bit 1
+XCUP7 vgp s2p cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUP8 vgp s2p cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUP9 vgp s2p cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUP10 vgp s2p cap_cmim w=27.9u l=27.9u $ code bit 2
 
 * capacitor array, negative side
-XCUN1 vgn zn cap_cmim w=22.78u l=22.78u $ unit
-XCUN2 vgn zn cap_cmim w=22.78u l=22.78u $ unit
-XCUN3 vgn zn cap_cmim w=22.78u l=22.78u $ unit
-XCUN4 vgn s0n cap_cmim w=22.78u l=22.78u $ code bit 0
-XCUN5 vgn s1n cap_cmim w=22.78u l=22.78u $ code bit 1
-XCUN6 vgn s1n cap_cmim w=22.78u l=22.78u $ code bit 1
-XCUN7 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUN8 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUN9 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
-XCUN10 vgn s2n cap_cmim w=22.78u l=22.78u $ code bit 2
+XCUN1 vgn zn cap_cmim w=27.9u l=27.9u $ unit
+XCUN2 vgn zn cap_cmim w=27.9u l=27.9u $ unit
+XCUN3 vgn zn cap_cmim w=27.9u l=27.9u $ unit
+XCUN4 vgn s0n cap_cmim w=27.9u l=27.9u $ code bit 0
+XCUN5 vgn s1n cap_cmim w=27.9u l=27.9u $ code bit 1
+XCUN6 vgn s1n cap_cmim w=27.9u l=27.9u $ code bit 1
+XCUN7 vgn s2n cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUN8 vgn s2n cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUN9 vgn s2n cap_cmim w=27.9u l=27.9u $ code bit 2
+XCUN10 vgn s2n cap_cmim w=27.9u l=27.9u $ code bit 2
 
 * code switches on the Rz side, away from the virtual grounds
 XMS0PN s0p cap0 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long L conducts at ss, -40 C; W/L 4
@@ -55,23 +55,23 @@ XMRPP rp nreset outn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps
 XMRNN rn tm_reset outp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
 XMRNP rn nreset outp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
 
-* trim input select: big or small tap, either polarity
-XMBPPN inp selbp bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBPPP inp nselbp bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMBPNN inn selbp bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBPNP inn nselbp bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMBNPN inp selbn bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBNPP inp nselbn bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMBNNN inn selbn bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBNNP inn nselbn bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMSPPN inp selsp smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSPPP inp nselsp smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMSPNN inn selsp smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSPNP inn nselsp smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMSNPN inp selsn smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSNPP inp nselsn smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
-XMSNNN inn selsn smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSNNP inn nselsn smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+* trim input select: big or small tap, either polarity, one-hot from the sequencer
+XMBPPN inp tm_big_pos bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBPPP inp nbig_pos bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBPNN inn tm_big_pos bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBPNP inn nbig_pos bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNPN inp tm_big_neg bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBNPP inp nbig_neg bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNNN inn tm_big_neg bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMBNNP inn nbig_neg bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPPN inp tm_small_pos smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSPPP inp nsmall_pos smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPNN inn tm_small_pos smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSPNP inn nsmall_pos smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNPN inp tm_small_neg smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSNPP inp nsmall_neg smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNNN inn tm_small_neg smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
+XMSNNP inn nsmall_neg smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
 
 * control inverters, minimum logic devices
 XIC0N ncap0 cap0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
@@ -82,44 +82,14 @@ XIC2N ncap2 cap2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1
 XIC2P ncap2 cap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
 XIRN nreset tm_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
 XIRP nreset tm_reset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-XIBN nbig tm_big vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XIBP nbig tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-XIGN nneg tm_neg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XIGP nneg tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-
-* tap decode, NAND3 of tm_ref, size and polarity, then an inverter
-XDBP1 nselbp tm_ref dbp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBP2 dbp1 tm_big dbp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBP3 dbp2 nneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBP4 nselbp tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBP5 nselbp tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBP6 nselbp nneg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBP7 selbp nselbp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XDBP8 selbp nselbp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-XDBN1 nselbn tm_ref dbn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBN2 dbn1 tm_big dbn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBN3 dbn2 tm_neg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDBN4 nselbn tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBN5 nselbn tm_big vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBN6 nselbn tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDBN7 selbn nselbn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XDBN8 selbn nselbn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-XDSP1 nselsp tm_ref dsp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSP2 dsp1 nbig dsp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSP3 dsp2 nneg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSP4 nselsp tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSP5 nselsp nbig vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSP6 nselsp nneg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSP7 selsp nselsp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XDSP8 selsp nselsp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-XDSN1 nselsn tm_ref dsn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSN2 dsn1 nbig dsn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSN3 dsn2 tm_neg vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 stack
-XDSN4 nselsn tm_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSN5 nselsn nbig vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSN6 nselsn tm_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ NAND3 pull-up
-XDSN7 selsn nselsn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
-XDSN8 selsn nselsn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XISBPN nbig_pos tm_big_pos vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XISBPP nbig_pos tm_big_pos vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XISBNN nbig_neg tm_big_neg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XISBNP nbig_neg tm_big_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XISSPN nsmall_pos tm_small_pos vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XISSPP nsmall_pos tm_small_pos vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
+XISSNN nsmall_neg tm_small_neg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
+XISSNP nsmall_neg tm_small_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
 
 * wire loads
 Cw_inp inp vss 10f
@@ -146,22 +116,12 @@ Cw_ncap0 ncap0 vss 5f
 Cw_ncap1 ncap1 vss 5f
 Cw_ncap2 ncap2 vss 5f
 Cw_nreset nreset vss 5f
-Cw_nbig nbig vss 5f
-Cw_nneg nneg vss 5f
-Cw_nselbp nselbp vss 5f
-Cw_nselbn nselbn vss 5f
-Cw_nselsp nselsp vss 5f
-Cw_nselsn nselsn vss 5f
-Cw_selbp selbp vss 5f
-Cw_selbn selbn vss 5f
-Cw_selsp selsp vss 5f
-Cw_selsn selsn vss 5f
-Cw_dbp1 dbp1 vss 5f
-Cw_dbp2 dbp2 vss 5f
-Cw_dbn1 dbn1 vss 5f
-Cw_dbn2 dbn2 vss 5f
-Cw_dsp1 dsp1 vss 5f
-Cw_dsp2 dsp2 vss 5f
-Cw_dsn1 dsn1 vss 5f
-Cw_dsn2 dsn2 vss 5f
+Cw_nbig_pos nbig_pos vss 5f
+Cw_nbig_neg nbig_neg vss 5f
+Cw_nsmall_pos nsmall_pos vss 5f
+Cw_nsmall_neg nsmall_neg vss 5f
+Cw_tm_big_pos tm_big_pos vss 5f
+Cw_tm_big_neg tm_big_neg vss 5f
+Cw_tm_small_pos tm_small_pos vss 5f
+Cw_tm_small_neg tm_small_neg vss 5f
 .ends nilsa_intrc

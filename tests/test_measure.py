@@ -12,7 +12,7 @@ import pytest
 from nilsa_measure import MeasureError
 from nilsa_measure.bitstream import read_wrdata, sample_bits
 from nilsa_measure.sndr import density, full_scale, sndr_db, waveform_sndr_db
-from nilsa_measure.trimcode import rc_error_pct, trim_code
+from nilsa_measure.trimcode import code_for_rc, rc_error_pct, trim_code
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -286,6 +286,18 @@ def test_trim_code(count_pos, count_neg, code):
     assert trim_code(count_pos, count_neg, 128) == code
 
 
+@pytest.mark.parametrize("count_pos, count_neg, code", [
+    (102, 102, 2),
+    (93, 93, 2),
+    (92, 93, 3),
+    (113, 113, 2),
+    (113, 114, 1),
+])
+def test_trim_code_at_design_nominal(count_pos, count_neg, code):
+    # codes 1, 2 and 3 meet at S = 226.7 and 185.5 for a nominal sum of 204
+    assert trim_code(count_pos, count_neg, 204) == code
+
+
 def test_trim_code_tie_takes_lower_code():
     # 4*140 and 5*140 lie 70 either side of 5*126
     assert trim_code(69, 71, 126) == 1
@@ -315,6 +327,37 @@ def test_trim_code_rejects_nominal(s_nom):
         trim_code(64, 64, s_nom)
 
 
+@pytest.mark.parametrize("ratio, code", [
+    (1.0, 2),
+    (1.2, 1),
+    (0.8, 3),
+    (1.25, 1),
+    (1.7, 0),
+    (0.4, 7),
+    (0.62, 5),
+])
+def test_code_for_rc(ratio, code):
+    assert code_for_rc(ratio * 1.955e-6, 1.955e-6) == code
+
+
+def test_code_for_rc_follows_trim_code():
+    # counts in proportion to the RC at code 010 give the same code by both rules
+    for total in range(20, 511):
+        assert code_for_rc(float(total), 136.0) == trim_code(total // 2, total - total // 2, 136)
+
+
+def test_code_for_rc_tie_takes_lower_code():
+    # 4.5 units of 5/4.5 nominal lie halfway between codes 1 and 2
+    assert code_for_rc(5 / 4.5, 1.0) == 1
+    assert code_for_rc(5 / 4.5 * (1 - 1e-9), 1.0) == 2
+
+
+@pytest.mark.parametrize("rc, nominal", [(0.0, 1.0), (-1.0, 1.0), (float("nan"), 1.0), (1.0, 0.0), (1.0, float("inf"))])
+def test_code_for_rc_rejects(rc, nominal):
+    with pytest.raises(MeasureError, match="positive and finite"):
+        code_for_rc(rc, nominal)
+
+
 def test_rc_error_pct():
     assert rc_error_pct(1.1, 1.0) == pytest.approx(10.0)
     assert rc_error_pct(0.88, 1.0) == pytest.approx(12.0)
@@ -323,7 +366,7 @@ def test_rc_error_pct():
         rc_error_pct(1.0, 0.0)
 
 
-# Conversion post script
+# Conversion records
 
 CLOCKS, SKIP, SIGNAL_BIN = 2048, 64, 11
 DC_CLOCKS, DC_SKIP, DC_VOLTS = 256, 32, 0.25
@@ -362,16 +405,13 @@ def make_run(folder, streams, files=("bits_sine.txt", "bits_pos.txt", "bits_neg.
     return folder
 
 
-def run_conversion(folder, entry="module"):
+def run_conversion(folder):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
-    if entry == "module":
-        env["PYTHONPATH"] = "measure"
-        command = [sys.executable, "-m", "nilsa_measure", "conversion"]
-    else:
-        command = [sys.executable, "benches/conversion_post.py"]
+    env["PYTHONPATH"] = "measure"
+    command = [sys.executable, "-m", "nilsa_measure", "conversion"]
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     print(result.stderr, end="")
     figures = {}
@@ -381,9 +421,8 @@ def run_conversion(folder, entry="module"):
     return result.returncode, figures, result.stderr
 
 
-@pytest.mark.parametrize("entry", ["module", "post"])
-def test_conversion_figures(tmp_path, streams, entry):
-    returncode, figures, _ = run_conversion(make_run(tmp_path / "run", streams), entry)
+def test_conversion_figures(tmp_path, streams):
+    returncode, figures, _ = run_conversion(make_run(tmp_path / "run", streams))
     assert returncode == 0
     assert set(figures) == {"sndr_db", "density_pos", "density_neg", "full_scale_v"}
 
@@ -405,6 +444,15 @@ def test_conversion_sine_only(tmp_path, streams):
     assert returncode == 0
     assert set(figures) == {"sndr_db"}
     assert "not measured" in stderr
+
+
+def test_conversion_dc_only(tmp_path, streams):
+    folder = make_run(tmp_path / "run", streams, files=["bits_pos.txt", "bits_neg.txt"])
+    returncode, figures, stderr = run_conversion(folder)
+    assert returncode == 0
+    assert set(figures) == {"density_pos", "density_neg", "full_scale_v"}
+    assert figures["full_scale_v"] == pytest.approx(0.5, abs=0.01)
+    assert "SNDR is not measured" in stderr
 
 
 @pytest.mark.parametrize("field", ["period", "t0", "skip", "clocks", "signal_hz", "vdd", "dc_volts",
@@ -446,14 +494,14 @@ def test_conversion_with_one_dc_file_fails(tmp_path, streams):
 
 def test_conversion_without_sine_file_fails(tmp_path, streams):
     folder = make_run(tmp_path / "run", streams, files=[], info=run_info_lines(dc=False))
-    returncode, figures, stderr = run_conversion(folder, entry="post")
+    returncode, figures, stderr = run_conversion(folder)
     assert returncode != 0
     assert figures == {}
     assert "bits_sine.txt" in stderr
 
 
 def test_conversion_without_signoff_dir_fails():
-    returncode, figures, stderr = run_conversion(None, entry="post")
+    returncode, figures, stderr = run_conversion(None)
     assert returncode != 0
     assert figures == {}
     assert "SIGNOFF_DIR" in stderr

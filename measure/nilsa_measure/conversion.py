@@ -14,7 +14,8 @@ SINE_FILE = "bits_sine.txt"
 POSITIVE_FILE = "bits_pos.txt"
 NEGATIVE_FILE = "bits_neg.txt"
 
-SINE_FIELDS = ("period", "t0", "skip", "clocks", "signal_hz", "vdd")
+COMMON_FIELDS = ("period", "vdd")
+SINE_FIELDS = ("t0", "skip", "clocks", "signal_hz")
 DC_FIELDS = ("dc_volts", "dc_t0", "dc_clocks", "dc_skip")
 COUNT_FIELDS = ("skip", "clocks", "dc_skip", "dc_clocks")
 BIN_TOLERANCE = 0.01
@@ -74,32 +75,43 @@ def _bits(path, t0, period, skip, clocks, vdd):
 
 
 def measure(directory):
-    """Return the figures of one conversion run as (name, value) pairs."""
+    """Return the figures of one conversion run as (name, value) pairs.
+
+    A run holds a sine record, the two DC records, or both.
+    """
     directory = Path(directory)
     info_path = directory / RUN_INFO
     info = read_run_info(info_path)
-    _require(info, SINE_FIELDS, info_path)
+    _require(info, COMMON_FIELDS, info_path)
     period, vdd = info["period"], info["vdd"]
     fs = 1.0 / period
 
-    # Require the sine on a bin of the analysed record, because the Hann skirt of a tone even
-    # 0.1 bin off reaches about -50 dBc outside the signal bins and would count as noise.
-    position = info["signal_hz"] * info["clocks"] / fs
-    if abs(position - round(position)) > BIN_TOLERANCE:
-        raise MeasureError(
-            f"signal_hz {info['signal_hz']} lies {position:.4f} bins into the {info['clocks']}-clock "
-            f"record: use a whole number of bins (m * {fs:.9g} / {info['clocks']} Hz)")
-
-    # sine record
-    bits = _bits(directory / SINE_FILE, info["t0"], period, info["skip"], info["clocks"], vdd)
-    figures = [("sndr_db", sndr_db(bits, fs, BAND_HZ, info["signal_hz"]))]
-
-    # DC runs for density and full scale
+    sine = directory / SINE_FILE
     positive = directory / POSITIVE_FILE
     negative = directory / NEGATIVE_FILE
     if positive.exists() != negative.exists():
         present, absent = (positive, negative) if positive.exists() else (negative, positive)
         raise MeasureError(f"{present.name} is present but {absent.name} is not")
+    if not sine.exists() and not positive.exists():
+        raise MeasureError(f"{directory} holds no record: neither {SINE_FILE} nor {POSITIVE_FILE} and {NEGATIVE_FILE}")
+
+    # sine record
+    figures = []
+    if sine.exists():
+        _require(info, SINE_FIELDS, info_path)
+        # Require the sine on a bin of the analysed record, because the Hann skirt of a tone even
+        # 0.1 bin off reaches about -50 dBc outside the signal bins and would count as noise.
+        position = info["signal_hz"] * info["clocks"] / fs
+        if abs(position - round(position)) > BIN_TOLERANCE:
+            raise MeasureError(
+                f"signal_hz {info['signal_hz']} lies {position:.4f} bins into the {info['clocks']}-clock "
+                f"record: use a whole number of bins (m * {fs:.9g} / {info['clocks']} Hz)")
+        bits = _bits(sine, info["t0"], period, info["skip"], info["clocks"], vdd)
+        figures.append(("sndr_db", sndr_db(bits, fs, BAND_HZ, info["signal_hz"])))
+    else:
+        progress(f"no {SINE_FILE}, so SNDR is not measured")
+
+    # DC runs for density and full scale
     if positive.exists():
         _require(info, DC_FIELDS, info_path)
         volts = info["dc_volts"]

@@ -38,6 +38,23 @@ def trim_code(count_pos, count_neg, s_nom):
     return best_code
 
 
+def code_for_rc(rc, rc_nominal):
+    """Code k in 0..7 that the trim rule picks for an RC of rc at code 010, the lower k on a tie.
+
+    The counts of the trim are proportional to the RC at code 010, so the rule
+    |(3 + k)*S - 5*S_nom| becomes |(3 + k)*rc - 5*rc_nominal|.
+    """
+    if not (math.isfinite(rc) and math.isfinite(rc_nominal)) or rc <= 0 or rc_nominal <= 0:
+        raise MeasureError(f"RC {rc!r} and nominal {rc_nominal!r} must be positive and finite")
+    best_code = 0
+    best_error = abs(UNITS_BASE * rc - UNITS_NOMINAL * rc_nominal)
+    for code in range(1, CODE_MAX + 1):
+        error = abs((UNITS_BASE + code) * rc - UNITS_NOMINAL * rc_nominal)
+        if error < best_error:
+            best_code, best_error = code, error
+    return best_code
+
+
 def rc_error_pct(rc, rc_nominal):
     """RC error against nominal in percent."""
     if not (math.isfinite(rc) and math.isfinite(rc_nominal)) or rc <= 0 or rc_nominal <= 0:

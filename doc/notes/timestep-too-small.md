@@ -1,11 +1,9 @@
 # Transients stopped with 'timestep too small'
 
-Whole-modulator transients stopped after 2 to 1100 us with 'Timestep too small', mostly naming node clk. The comparator alone, clocked with a 3 mV sine through 50 kohm, failed the same way after 266 to 1700 us. The D-latch, bias and DAC together, driven by pulses, ran 2000 us without a failure.
+Whole-modulator transients stopped after 2 to 1100 us with 'Timestep too small', mostly naming node clk. The comparator alone, clocked with a 3 mV sine through 50 kohm, failed the same way after 266 to 1700 us. The D-latch, bias and DAC together, driven by pulses, ran 2000 us without a failure. With reltol = 1e-5 the 4224-clock record at tt still stopped at 617 us, and the short record at slow at 1008 us.
 
-What did not help: the clock source impedance or edge time, a smooth tanh clock, gear or backward Euler on the whole circuit, xmu, itl4, gmin, a different rshunt, the KLU solver, and larger wire loads on the comparator (failure at 1700 us). Looser tolerances made it worse: abstol = 1e-9 with vntol = 1e-5 failed at 14 us, and reltol = 3e-4 at 2 us.
+What did not help: the clock source impedance or edge time, a smooth tanh clock, gear or backward Euler on the whole circuit, xmu, itl4, gmin, a different rshunt, the KLU solver, larger wire loads on the comparator, and tighter reltol, trtol or chgtol, which made the stops rarer and the runs slower. Looser tolerances made it worse: abstol = 1e-9 with vntol = 1e-5 failed at 14 us, and reltol = 3e-4 at 2 us.
 
-Cause, as far as the runs show: a loosely converged time point is accepted around the comparator's regeneration, and from it Newton cannot continue at any step size. The failing times sit 1 to 2 ns into a falling clock edge, when the comparator starts its precharge.
+Cause: a far Newton iterate across a switching event drives the gate-current branch of the kit's PSP103 model to NaN, and ngspice's OSDI path retries each shorter step from that iterate rather than from the last accepted solution, so every retry is NaN and the step falls to its floor. The failing times sit 1 to 2 ns into a clock edge. This is a fault of the simulator, and the kit's models are used as they are.
 
-Fix so far: reltol = 1e-5 in the [spice] options. The comparator alone then ran 2000 us, and the whole modulator at tt passed the 100 us that failed at 23 us before, at about 1.3 s a clock on a loaded machine. chgtol = 1e-17 also passed both, but ran slower. The configurations also keep `rshunt=1e12` (1 TOhm from every node to ground, 0.6 pA at mid-supply), because the capacitor units of an unselected code bit float behind their switches, and `nilsa_dac` gives each node at least 10 fF of wire load (20 fF on the steering nodes).
-
-This is not enough: with reltol = 1e-5 the 4224-clock record at tt still stops at 617 us, and the short record at slow at 1008 us (first clean-clone `signoff run`). The runs repeat to the step, so each failure is reproducible. The whole modulator at tt then ran 2000 us without a stop with method = gear and reltol = 1e-5 (maximum step 100 ns), while trap with reltol = 1e-5 and a 20 ns maximum step stopped at 333 us. Gear with reltol = 1e-5 is the next setting to try on every bench and corner.
+Fix: the conversion records run in segments that restart from node voltages, and a segment that stops is restarted from its last whole clock with another integration method (see segmented-records.md). The plain decks that run a few tens of clocks (supply, startup) keep reltol = 1e-5 from the [spice] options and have not stopped. The configurations also keep `rshunt=1e12` (1 TOhm from every node to ground, 0.6 pA at mid-supply), because the capacitor units of an unselected code bit float behind their switches, and `nilsa_dac` gives each node at least 10 fF of wire load (20 fF on the steering nodes).
