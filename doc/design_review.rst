@@ -5,7 +5,8 @@ The plan of Nilsa was reviewed before any circuit was designed, by reviewers who
 specification and the plan. Each finding below is a failing case worked by hand. The fix is what the
 design now does, and the last column names the bench or run that shows it. Rows F1 to F10 come from
 that review. Rows R1 and R2 come from a second reading of the plan and the specification, in which
-nothing was simulated; each was then checked with the shortest run that could show it.
+nothing was simulated; each was then checked with the shortest run that could show it. Rows G1 to
+G9 come from a review of the first circuit, read netlist by netlist and run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ nothing was simulated; each was then checked with the shortest run that could sh
      - serious
      - Idac is the sum of a PTAT and a CTAT current, both set by rppd like Rin, zero-TC at 27 C.
        Every bench drives 0.25 V peak, whatever the corner.
-     - ``conversion`` prints ``full_scale_v`` from DC runs at +-0.25 V; row ``full_scale``
+     - ``fullscale`` prints ``full_scale_v`` from DC records at +-0.25 V; row ``full_scale``
        (0.465 to 0.535 V, see R1). The 0.45 V run at slow is not built yet.
    * - F2
      - Quantisation noise was budgeted from 6.02N + 1.76 with a step of FS. With levels of +-FS it is
@@ -63,19 +64,21 @@ nothing was simulated; each was then checked with the shortest run that could sh
        typical and the trim picked code 011.
      - serious
      - rppd ladder with series resistors on the small taps, so both tap pairs have a differential
-       source resistance of 10.7 kohm.
+       source resistance of 11.15 kohm.
      - ``trimref`` prints the loaded ratio; row ``trim_ladder_ratio`` (0.3%). ``trim`` prints S.
    * - F8
      - With Rz*C = 1.354 T the Rz drop lifted the integrator peak to 0.38 V per side, and each trim
        ramp started early by tau_1.
      - minor
-     - Rz*C = 0.646 T and Rb*Cp = 1.354 T. The trim target is the typical design's S at code 010.
-     - ``conversion`` prints ``int_peak_p_v`` and ``int_peak_n_v``; ``trim`` prints S.
+     - Rb*Cp = 1.354 T. Rz*C started at 0.646 T and is now 0.84 T (see G3). The trim target is the
+       typical design's S at code 010.
+     - ``conversion`` prints ``int_peak_p_v`` and ``int_peak_n_v``; row ``amp_gain_at_swing``
+       holds the amplifier's gain at 0.4 V per side; ``trim`` prints S.
    * - F9
      - The long transistor record runs on one core and sets CI's critical path.
      - minor
      - The run time is printed by CI for every bench run; the record is shortened, never the
-       limit, if CI exceeds its time.
+       limit, if CI exceeds its time (see G2).
      - CI log, ``ci: bench run times``.
    * - F10
      - The 3-bit code step alone leaves up to 11% RC error, so an off-corner RC of +11% reaches
@@ -98,3 +101,70 @@ nothing was simulated; each was then checked with the shortest run that could sh
      - The fast-start path is held by a timer that outlasts the 100 us ramp.
      - ``startup`` includes ``nilsa_dac`` and prints the later of the core and DAC currents
        reaching their final value within 10%, for both ramps.
+   * - G1
+     - Long transients stopped 1 to 2 ns into a clock edge (617 us at tt, 1008 us at slow), so no
+       SNDR was measured at tt or slow. The cause is a NaN from the PSP103 gate-current branch that
+       ngspice's OSDI retry never leaves.
+     - serious
+     - The records run in segments of 64 clocks restarted from node voltages. A segment that stops
+       goes on from its last whole clock with gear for 4 clocks, then returns to trap.
+     - ``conversion_long``, ``conversion`` and ``fullscale`` at every corner print the segments and
+       reruns; rows ``restart_bits`` and ``restart_deviation`` on ``restart``.
+   * - G2
+     - The whole modulator costs 0.9 to 1.5 s of CPU a clock, so a 4224-clock record took 60 to 100
+       minutes and CI with every record would pass 90 minutes.
+     - serious
+     - Each record is its own bench and the runs go side by side. The sine records are 2048 clocks
+       after 64 settling clocks, the long record 2560. The static tap decode left the integrator
+       network for the sequencer, which drives four one-hot selects, so every transient evaluates
+       28 MOS fewer.
+     - CI log, ``ci: bench run times`` and the CPU time of the whole run.
+   * - G3
+     - Every conversion ran at code 010, so fast and slow ran with RC 15 to 20% off, and tt gave
+       64.2 dB with a second harmonic at -69 dBc.
+     - serious
+     - Each record picks its code from an AC run of the RC at code 010 by the trim rule. With the
+       code right, slow still gave 61 dB and fast 64 dB, because the amplifier had not finished the
+       Rz step (1 uA through 161 kohm) when the comparator sampled. The array unit is now 1.173 pF
+       (C(010) = 5.865 pF) and Rz 139.5 kohm, so Rz*C = 0.84 T, with more lead than 0.646 T for the
+       amplifier's settling, and a step two thirds as large.
+     - ``conversion`` at every corner, ``conversion_long`` at tt; each prints ``code`` and the
+       integrator peak per side.
+   * - G4
+     - The CMFB left the output common mode 46 mV under its reference at tt.
+     - minor
+     - The CMFB drives the first-stage loads, so its loop runs through both stages; the error is
+       under 1 mV.
+     - ``amp_ac`` and ``cmfb_stb`` print ``cm_error_mv`` and ``out_cm_v``.
+   * - G5
+     - At slow the record started from a spurious operating point and the DAC's fast-start timer
+       released inside it; ``cmfb_stb`` at slow reached its operating point only through the
+       transient fallback.
+     - serious
+     - Each record starts from rest with the timer at its released level, set by ``.ic``. The AC
+       servo of the stability benches filters through 1 kohm into 1 MF, and their operating points
+       converge by gmin stepping at every corner.
+     - ``conversion``, ``fullscale``; ``cmfb_stb`` prints the common mode its margin is taken at.
+   * - G6
+     - The trim's nominal count was 62 at tt, under the specification's 64.
+     - serious
+     - Vbig/Vs = 35, and the larger array (G3) raises the count to 102 at tt; S_NOM = 204.
+     - ``trim`` prints the counts; ``trimref`` holds the ratio to 0.3% of 35.
+   * - G7
+     - The comparator bench decided one sign from a preset latch.
+     - minor
+     - It decides +1 mV after a -50 mV decision and -1 mV after a +50 mV decision, both made by the
+       circuit, and takes the slower.
+     - ``comparator`` at slow, row ``comparator_resolve``.
+   * - G8
+     - ``dac_noise`` was 53 to 62 uV in band against 12 uV budgeted, which caps SNDR near 67 dB.
+     - serious
+     - Not fixed yet: larger source and sink devices against flicker noise, with the model.
+     - ``dac_noise`` (``make review``); listed in ``signoff/pending``.
+   * - G9
+     - Two comments claimed what does not hold: the DAC's steering switches as cascodes, and the
+       trim's RC deck drawing the same mismatch as the trim deck.
+     - minor
+     - The DAC comment gives the switches' triode operating point. Both trim decks print 28
+       mismatch draws and the bench fails if any differ.
+     - ``trim``; a DAC operating point at every corner (doc/notes/dac-switch-triode.md).
