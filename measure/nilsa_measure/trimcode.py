@@ -21,6 +21,15 @@ def _check_count(name, count):
     return int(count)
 
 
+def _nearest_code(value, nominal):
+    """Code k in 0..7 that minimises |(3 + k)*value - 5*nominal|.
+
+    The first minimum is kept, as the sequencer does, so a tie takes the lower k.
+    """
+    errors = [abs((UNITS_BASE + code) * value - UNITS_NOMINAL * nominal) for code in range(CODE_MAX + 1)]
+    return errors.index(min(errors))
+
+
 def trim_code(count_pos, count_neg, s_nom):
     """Code k in 0..7 that minimises |(3 + k)*S - 5*s_nom|, the lower k on a tie."""
     total = _check_count("count_pos", count_pos) + _check_count("count_neg", count_neg)
@@ -28,14 +37,7 @@ def trim_code(count_pos, count_neg, s_nom):
             or not math.isfinite(s_nom):
         raise MeasureError(f"nominal sum {s_nom!r} must be a positive number")
 
-    # keep the first minimum, as the sequencer does
-    best_code = 0
-    best_error = abs(UNITS_BASE * total - UNITS_NOMINAL * s_nom)
-    for code in range(1, CODE_MAX + 1):
-        error = abs((UNITS_BASE + code) * total - UNITS_NOMINAL * s_nom)
-        if error < best_error:
-            best_code, best_error = code, error
-    return best_code
+    return _nearest_code(total, s_nom)
 
 
 def code_for_rc(rc, rc_nominal):
@@ -46,13 +48,7 @@ def code_for_rc(rc, rc_nominal):
     """
     if not (math.isfinite(rc) and math.isfinite(rc_nominal)) or rc <= 0 or rc_nominal <= 0:
         raise MeasureError(f"RC {rc!r} and nominal {rc_nominal!r} must be positive and finite")
-    best_code = 0
-    best_error = abs(UNITS_BASE * rc - UNITS_NOMINAL * rc_nominal)
-    for code in range(1, CODE_MAX + 1):
-        error = abs((UNITS_BASE + code) * rc - UNITS_NOMINAL * rc_nominal)
-        if error < best_error:
-            best_code, best_error = code, error
-    return best_code
+    return _nearest_code(rc, rc_nominal)
 
 
 def rc_error_pct(rc, rc_nominal):
