@@ -11,51 +11,55 @@ Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator for I
                       filtered Idac from nilsa_bias (PTAT + CTAT)
 ```
 
-The comparator samples on the rising clock edge, and the D-latch passes its decision to the DAC on the falling edge. Rz in series with the capacitor array and Rb in series with Cp give the two zeros that absorb this half-period delay. A production trim measures the RC product once and sets the 3-bit capacitor code, run by the SystemVerilog sequencer in `rtl/`.
+The comparator samples on the rising clock edge, and the D-latch passes its decision to the DAC on the falling edge. Rz in series with the capacitor array and Rb in series with Cp give the two zeros that absorb this half-period delay. A production trim measures the RC product once and sets the 3-bit capacitor code, run by the SystemVerilog sequencer in `rtl/`. The sequencer drives the ladder enable `tm_ref` and four one-hot tap selects (`tm_big_pos`, `tm_big_neg`, `tm_small_pos`, `tm_small_neg`) in place of the plan's `tm_big` and `tm_neg`, so no static decode sits in the analog core. The array unit is 1.173 pF, so C(010) = 5.865 pF, with Rz = 139.5 kohm (Rz*C = 0.84 T) and Rin = 500 kohm.
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (no layout is drawn yet), from one `signoff run signoff/nilsa.toml` on a clean clone of the project, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
+Every figure below is from the transistor schematics with estimated wire loads (no layout is drawn yet), from one `signoff run signoff/nilsa.toml` in a clean clone of the project, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| amplifier DC gain with its load | at least 60 dB | 66.6 dB | fast | met (schematic) |
-| integrator loop phase margin | at least 55 deg | 76.1 deg | fast | met (schematic) |
-| CMFB loop phase margin | at least 55 deg | 65.3 deg | tt | met (schematic) |
-| comparator, 1 mV resolved | at most 100 ns | 3.0 ns | slow | met (schematic) |
-| supply current, running | at most 50 uA | 33.9 uA | tt | met (schematic) |
+| amplifier DC gain with its load | at least 60 dB | 70.6 dB | fast | met (schematic) |
+| integrator loop phase margin | at least 55 deg | 77.7 deg | fast | met (schematic) |
+| CMFB loop phase margin | at least 55 deg | 68.4 deg | slow | met (schematic) |
+| comparator, 1 mV resolved after an opposite decision | at most 100 ns | 3.0 ns | slow | met (schematic) |
+| supply current, running | at most 50 uA | 33.1 uA | tt | met (schematic) |
 | bias and DAC start-up, 90% | at most 20 us | 14.9 us | slow | met (schematic) |
-| RC error after trim | at most 15% | 2.2% | slow | met (schematic) |
-| RC error after trim, 5 mismatch samples | at most 15% | 1.5% | tt | met (schematic) |
-| trim ladder Vbig/Vs error (project row) | at most 0.3% | 0.13% | slow | met (schematic) |
-| SNDR, long record | at least 66 dB | none | tt | open: the transient stops at 617 us |
-| SNDR, short record | at least 66 dB | 63.8 dB | fast | open: under the limit at fast, and the transient stops at tt and slow |
-| full scale (project row) | 0.465 to 0.535 V | 0.520 V | fast | open: no figure at tt and slow |
+| SNDR, long record (2560 clocks) | at least 66 dB | 70.3 dB | tt | met (schematic) |
+| SNDR, sine record (2048 clocks) | at least 66 dB | 66.8 dB | tt | met (schematic); 76.6 dB at slow, 68.3 dB at fast |
+| RC error after trim | at most 15% | 3.0% | slow | met (schematic) |
+| RC error after trim, 5 mismatch samples | at most 15% | 0.84% | tt | met (schematic) |
+| full scale (project row) | 0.465 to 0.535 V | 0.525 V | slow | met (schematic); 0.500 V at tt, 0.508 V at fast |
+| amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.3 dB | fast | met (schematic) |
+| trim ladder Vbig/Vs error against 35 (project row) | at most 0.3% | 0.021% | slow | met (schematic) |
+| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 10.1 uV | tt | met (schematic) |
 | SNDR from the model, and model agreement | at least 66 dB, at most 2% FS | none | | open: the model is not built |
 | sequencer bench, reset test and flow | | none | | open: not built |
 
-The fast conversion run finished, but that run wrote an empty run record, so signoff took no figure from it. Its 63.8 dB and 0.520 V come from the project's post script run afterwards on that run's own bitstream. `signoff/pending` lists every open row with its reason, and `doc/notes/` keeps each design failure met so far.
+Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.24, 0.23 and 0.27 V per side. The sine records at tt and fast are under the 69 dB that would leave the model's rows margin. `signoff/pending` lists every open row with its reason, and `doc/notes/` keeps each design failure met so far.
+
+The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). The last clean-clone CI run took 2326 s on 8 cores, and its processes used 186 minutes of CPU. The longest bench, `conversion_long`, took 2302 s of that.
 
 ## Using it
 
 You need the machine's EDA tools (ngspice 45, Verilator, Python 3 with numpy) and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the machine. It simulates every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Each of these two commands does its own set-up on a fresh machine:
+Each of these commands does its own set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make convert` | runs the whole transistor modulator at typical for 4096 clocks and prints its SNDR (`conversion_long.sndr_db`); at present the transient stops at 617 us, as the results above say |
+| `make convert` | runs the long record of the whole transistor modulator at typical and prints its SNDR (`conversion_long.sndr_db`), in about 40 minutes |
 | `make test` | runs the measurement tests, then `signoff run signoff/nilsa.toml` on every bench and corner |
 | `make review` | prints the DAC noise estimate from .noise at each corner, which no locked row judges |
 
-`make test` takes over an hour, because the conversion benches simulate thousands of clocks of the whole circuit at transistor level. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending` and each bench's run time.
+CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`, each bench's run time and the CPU time of the whole run.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | one leaf subcircuit a file, and the levels `nilsa_int` and `nilsa_mod` |
-| `benches/` | ngspice decks, the trim command bench and the conversion post script |
+| `benches/` | ngspice decks, the trim and conversion command benches and their shared ngspice helpers |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
 | `measure/` | SNDR, full scale and trim-code measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
