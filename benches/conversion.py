@@ -246,11 +246,7 @@ def peak_per_side(rows, skip, vcm):
 
 
 def measure_rc(folder, header, netlist):
-    text, _ = spicerun.run(folder, "rc", spicerun.integrator_rc_deck(header, netlist, 0b010))
-    failure = spicerun.first_failure(text)
-    if failure:
-        raise BenchError(f"rc: '{failure}', see {folder / 'rc.log'}")
-    values = spicerun.readouts(text, "rc")
+    values = spicerun.run_checked(folder, "rc", spicerun.integrator_rc_deck(header, netlist, 0b010))
     return spicerun.rc_from_gain(spicerun.require(values, "gain", "rc"))
 
 

@@ -19,6 +19,10 @@ class BenchError(Exception):
     pass
 
 
+class TimestepError(BenchError):
+    pass
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -59,6 +63,23 @@ def first_failure(text):
 def stopped(text):
     """Whether a transient ended early on a step that would not converge."""
     return any(pattern.search(text) for pattern in STOPS)
+
+
+def run_checked(folder, name, deck):
+    """Run a deck that must run through, and return the values it echoed.
+
+    A 'timestep too small' stop raises TimestepError, so a bench can rerun
+    with other settings; any other failure raises BenchError.
+    """
+    text, _ = run(folder, name, deck, stops=True)
+    log = folder / f"{name}.log"
+    stop = re.search(r"timestep too small; time = (\S+)", text, re.IGNORECASE)
+    if stop:
+        raise TimestepError(f"{name}.cir: 'timestep too small' at {stop.group(1).rstrip(',')} s, see {log}")
+    failure = first_failure(text)
+    if failure:
+        raise BenchError(f"{name}.cir: '{failure}', see {log}")
+    return readouts(text, name)
 
 
 def readouts(text, deck):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "measure"))
 
 import spicerun  # noqa: E402
-from spicerun import BenchError, environment, require  # noqa: E402
+from spicerun import BenchError, TimestepError, environment, require  # noqa: E402
 
 PERIOD = 976.5625e-9
 EDGE = 5e-9
@@ -21,7 +21,6 @@ COUNT_CLOCKS = 256
 MAX_CLOCKS = 2 * (RESET_CLOCKS + COUNT_CLOCKS) + 20
 RELEASE_CLOCKS = 3
 START_CLOCKS = 5
-
 
 SEQUENCER_RTL = ROOT / "rtl" / "nilsa_trimseq.sv"
 COSIM_RTL = ROOT / "rtl" / "nilsa_trimseq_cosim.sv"
@@ -57,9 +56,6 @@ READOUTS = [name for name in OUTPUTS if not name.startswith("tm_")]
 TRIM_OPTIONS = ("method=gear reltol=1e-4 rshunt=1e12",
                 "method=trap reltol=1e-4 trtol=1 rshunt=1e12")
 
-class TimestepError(BenchError):
-    pass
-
 
 def nominal_sum():
     # Read the default from both files, because the library is built from the wrapper's.
@@ -86,15 +82,7 @@ def write_spiceinit(folder, pdk_root):
 
 def run_ngspice(folder, name, deck):
     print(f"trim: running {name}.cir", flush=True)
-    text, _ = spicerun.run(folder, name, deck, stops=True)
-    log = folder / f"{name}.log"
-    stop = re.search(r"timestep too small; time = (\S+)", text, re.IGNORECASE)
-    if stop:
-        raise TimestepError(f"{name}.cir: 'timestep too small' at {stop.group(1).rstrip(',')} s, see {log}")
-    failure = spicerun.first_failure(text)
-    if failure:
-        raise BenchError(f"{name}.cir: '{failure}', see {log}")
-    return spicerun.readouts(text, name)
+    return spicerun.run_checked(folder, name, deck)
 
 
 def draw_echoes(prefix):
