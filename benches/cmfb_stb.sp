@@ -37,6 +37,11 @@ GSP vgp 0 lf 0 1m
 GSN 0 vgn lf 0 1m
 VBITB dbitb 0 0
 
+* operating point guess, DAC timer released and the loop at mid-supply
+* At ss with fast passives the operating point otherwise fails, and the transient fallback stops with
+* the timer still low and the outputs apart, since the servo's 1 MF does not charge in it.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(xdac.timer)={vdd}
+
 .control
 set num_threads=1
 

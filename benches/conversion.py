@@ -50,18 +50,30 @@ class Record:
     the D-latch passed it on.
     """
 
-    def __init__(self, folder, name, header, netlist, vdd, code, segment_clocks, differential, peak, signal_hz):
+    def __init__(self, folder, name, header, netlist, vdd, code, segment_clocks, differential, peak, signal_hz,
+                 duty=0.5, peaks=()):
         self.folder, self.name = folder, name
         self.header, self.netlist, self.vdd = header, netlist, vdd
         self.code, self.segment_clocks = code, segment_clocks
         self.differential, self.peak, self.signal_hz = differential, peak, signal_hz
+        self.duty = duty
+        # (first clock, peak) pairs where the sine's peak changes, at segment boundaries
+        self.peaks = sorted(peaks)
         self.runs = 0
         self.reruns = 0
         self.cpu = 0.0
 
+    def peak_at(self, clock):
+        return ([self.peak] + [peak for first, peak in self.peaks if first <= clock])[-1]
+
+    def next_change(self, clock):
+        return min([first for first, _ in self.peaks if first > clock], default=None)
+
     def deck(self, index, first_clock, clocks, options, state):
         start = (first_clock + 0.25) * PERIOD
         phase = 360.0 * math.fmod(self.signal_hz * start, 1.0)
+        peak = self.peak_at(first_clock)
+        high = self.duty * PERIOD
         vcm = self.vdd / 2
         pins = {f"cap{bit}": (self.vdd if self.code >> bit & 1 else 0.0) for bit in range(3)}
         if state is None:
@@ -87,13 +99,13 @@ VDD vdd 0 {self.vdd}
 
 * 1.024 MHz clock, 5 ns edges, 1 kohm source and 50 fF of wiring
 * The segment starts a quarter period after a rising edge, with the clock high.
-VCLK clks 0 PULSE({self.vdd} 0 {PERIOD / 4:.12g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g})
+VCLK clks 0 PULSE({self.vdd} 0 {high - PERIOD / 4:.12g} {EDGE} {EDGE} {PERIOD - high - EDGE:.12g} {PERIOD:.12g})
 RCLK clks clk 1k
 CCLK clk 0 50f
 
 * differential input, 1 kohm and 10 pF source per side
-VINP insp 0 SIN({vcm + self.differential / 2:.12g} {self.peak / 2:.12g} {self.signal_hz:.12g} 0 0 {phase:.12f})
-VINN insn 0 SIN({vcm - self.differential / 2:.12g} {-self.peak / 2:.12g} {self.signal_hz:.12g} 0 0 {phase:.12f})
+VINP insp 0 SIN({vcm + self.differential / 2:.12g} {peak / 2:.12g} {self.signal_hz:.12g} 0 0 {phase:.12f})
+VINN insn 0 SIN({vcm - self.differential / 2:.12g} {-peak / 2:.12g} {self.signal_hz:.12g} 0 0 {phase:.12f})
 RINP insp inp 1k
 RINN insn inn 1k
 CINP inp 0 10p
@@ -143,6 +155,9 @@ write {self.name}_{index}.raw
         if end is None:
             raise BenchError(f"segment {index} printed no end time, see {self.folder / f'{self.name}_{index}.log'}")
         rows = spicerun.read_columns(self.folder / f"{self.name}_{index}.txt", 1 + len(RECORDED))
+        # Drop the earlier of two points that wrdata prints with the same time. Steps of a few
+        # femtoseconds at a breakpoint fall below its printed precision.
+        rows = rows[np.append(np.diff(rows[:, 0]) > 0, True)]
         names, grid = spicerun.read_raw(self.folder / f"{self.name}_{index}.raw")
         complete = not spicerun.stopped(text) and end >= clocks * PERIOD * (1 - 1e-9)
         return complete, end, rows, names, grid
@@ -166,6 +181,9 @@ write {self.name}_{index}.raw
         state, setting, done, index = None, 0, 0, 0
         while done < clocks:
             length = min(self.segment_clocks if setting == 0 else RECOVERY_CLOCKS, clocks - done)
+            change = self.next_change(done)
+            if change is not None:
+                length = min(length, change - done)
             options = SETTINGS[setting]
             complete, end, rows, names, grid = self.run_segment(index, done, length, options, state)
 
@@ -245,6 +263,32 @@ def peak_per_side(rows, skip, vcm):
     return tuple(float(np.abs(kept[:, column] - vcm).max()) for column in (2, 3))
 
 
+def overload_recovery(rows, vdd, skip, rise, fall):
+    """Print how the loop leaves an overload: the clocks after the input's return until
+    both integrator outputs stay within 10% above their peak before it, and the
+    longest run of equal bits after the return."""
+    from nilsa_measure.bitstream import sample_bits
+
+    clock = np.floor(rows[:, 0] / PERIOD).astype(int)
+    excursion = np.abs(rows[:, 2:4] - vdd / 2).max(axis=1)
+    before = float(excursion[(clock >= skip) & (clock < rise)].max())
+    during = float(excursion[(clock >= rise) & (clock < fall)].max())
+    count = int((rows[-1, 0] - 0.75 * PERIOD) / PERIOD) + 1
+    last = count - 1
+    outside = sorted(set(clock[(clock >= fall) & (clock <= last) & (excursion > 1.1 * before)]))
+    recovery = (outside[-1] + 1 - fall) if outside else 0
+    if outside and outside[-1] == last:
+        recovery = -1
+    bits = sample_bits(rows[:, 0], rows[:, 1], 0.75 * PERIOD, PERIOD, count, vdd / 2, swing=vdd)[fall:]
+    edges = np.flatnonzero(np.diff(bits) != 0)
+    runs = np.diff(np.concatenate([[-1], edges, [len(bits) - 1]]))
+    progress(f"integrator peak {before:.3f} V per side before the overload, {during:.3f} V during it")
+    print(f"int_peak_before_v = {before:.4f}")
+    print(f"int_peak_overload_v = {during:.4f}")
+    print(f"recovery_clocks = {recovery}")
+    print(f"longest_run_after = {int(runs.max())}")
+
+
 def measure_rc(folder, header, netlist):
     values = spicerun.run_checked(folder, "rc", spicerun.integrator_rc_deck(header, netlist, 0b010))
     return spicerun.rc_from_gain(spicerun.require(values, "gain", "rc"))
@@ -259,6 +303,9 @@ def main(argv=None):
     parser.add_argument("--segment", type=int, default=64, help="clocks a segment")
     parser.add_argument("--restart-check", type=int, metavar="CLOCKS",
                         help="compare this many clocks of the sine record run whole and as two restarted halves")
+    parser.add_argument("--duty", type=float, default=0.5, help="share of the clock period spent high")
+    parser.add_argument("--overload", type=float, metavar="PEAK",
+                        help="raise the sine to this peak over the middle half of the record, then measure the recovery")
     args = parser.parse_args(argv)
 
     from nilsa_measure.cli import main as measure_main
@@ -287,10 +334,22 @@ def main(argv=None):
         print(f"max_deviation_uv = {deviation * 1e6:.3f}")
         print(f"end_deviation_uv = {end_deviation * 1e6:.3f}")
         return 0
+    if args.overload:
+        signal_hz = args.signal_bin * FS / args.clocks
+        rise, fall = args.skip + args.clocks // 4, args.skip + 3 * args.clocks // 4
+        record = Record(folder, "overload", header, netlist, vdd, code, args.segment, 0.0, SINE_PEAK, signal_hz,
+                        args.duty, [(rise, args.overload), (fall, SINE_PEAK)])
+        progress(f"sine of {SINE_PEAK} V peak at {signal_hz:.3f} Hz, {args.overload} V peak from clock {rise} to {fall}")
+        rows = record.simulate(args.skip + args.clocks)
+        record.write(folder / "bits_overload.txt", rows)
+        overload_recovery(rows, vdd, args.skip, rise, fall)
+        print(f"cpu_s_per_clock = {record.cpu / (args.skip + args.clocks):.3f}")
+        return 0
     if args.dc is None:
         signal_hz = args.signal_bin * FS / args.clocks
-        record = Record(folder, "sine", header, netlist, vdd, code, args.segment, 0.0, SINE_PEAK, signal_hz)
-        progress(f"sine of {SINE_PEAK} V peak at {signal_hz:.3f} Hz, {args.skip} + {args.clocks} clocks")
+        record = Record(folder, "sine", header, netlist, vdd, code, args.segment, 0.0, SINE_PEAK, signal_hz, args.duty)
+        progress(f"sine of {SINE_PEAK} V peak at {signal_hz:.3f} Hz, {args.skip} + {args.clocks} clocks, "
+                 f"clock high {100 * args.duty:.0f}% of the period")
         rows = record.simulate(args.skip + args.clocks)
         records.append(record)
         record.write(folder / "bits_sine.txt", rows)

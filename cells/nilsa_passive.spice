@@ -11,15 +11,15 @@ XRBN outn bn1 vss rppd w=1u l=202.4u b=0 $ matched to XRBP
 XCP1 cpp cpn cap_cmim w=63.1u l=63.1u $ 6 pF, two antiparallel halves make Cp = 12 pF with balanced plates
 XCP2 cpn cpp cap_cmim w=63.1u l=63.1u $ second half, plates swapped
 XMZPN bp1 nbyp cpp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ opens the zero branch in bypass; long L
-XMZPP bp1 tm_bypass cpp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMZPP bp1 tm_bypass cpp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ transmission gate
 XMZNN bn1 nbyp cpn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate
-XMZNP bn1 tm_bypass cpn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMZNP bn1 tm_bypass cpn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ transmission gate
 
 * bypass switches across Ra
 XMBPN inp tm_bypass outp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ shorts Ra in trim mode; long L
-XMBPP inp nbyp outp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMBPP inp nbyp outp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ transmission gate
 XMBNN inn tm_bypass outn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate
-XMBNP inn nbyp outn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ transmission gate
+XMBNP inn nbyp outn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ transmission gate
 
 * control inverter
 XIBN nbyp tm_bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
