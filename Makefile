@@ -5,7 +5,7 @@ COSIM_RTL     := rtl/nilsa_trimseq_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/nilsa_trimseq_cosim.so
 
-.PHONY: setup convert test review cosim lint clean
+.PHONY: setup convert test review overload duty crossings draw layout images cosim lint clean
 
 PYTHON ?= python3
 
@@ -18,15 +18,52 @@ convert: setup cosim
 	signoff sim signoff/nilsa.toml conversion_long --corner tt
 
 # Run the measurement tests, then every sign-off check
-test: setup cosim
+test: setup cosim layout
 	$(PYTHON) -m pytest -v tests/
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/nilsa.toml
 
 # Print the design review's own figures that no locked row judges
 review: setup
 	for corner in tt slow fast; do \
-		signoff sim signoff/nilsa.toml dac_noise --corner $$corner || exit 1; \
+		signoff sim signoff/nilsa.toml dac_noise passive_ac --corner $$corner --out build/review/$$corner || exit 1; \
 	done
+	signoff sim signoff/nilsa.toml switch_ron --corner slow --out build/review/ron_slow
+	signoff sim signoff/nilsa.toml switch_ron --corner fast --at vdd=1.08 --out build/review/ron_fast
+
+# Run a 0.45 V peak input at slow and print the recovery after it falls back to 0.25 V
+overload: setup cosim
+	signoff sim signoff/nilsa.toml overload --corner slow --out build/review/overload
+
+# Run the sine record with the clock high 45% and 55% of the period at tt and slow
+duty: setup cosim
+	pids=""; for bench in duty45 duty55; do for corner in tt slow; do \
+		signoff sim signoff/nilsa.toml $$bench --corner $$corner --out build/review/$$bench-$$corner & \
+		pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# Run each block's bench at the corner crossings that the specification allows
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
+crossings: setup
+	signoff sim benches/crossings.toml amp_ac loop_stb cmfb_stb comparator startup trimref passive_ac switch_ron \
+		--corner $(CROSSINGS) -j 2 --out build/review/crossings
+
+# Draw the core cells from the kit's PCells
+DRAWN := nilsa_amp nilsa_intrc nilsa_comp
+draw:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd OUT=build/layout -r layout/nilsa_layout.py
+
+# Extract the drawn cells and reduce their netlists for the transients
+layout: draw
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	done
+
+# Write the layout pictures of the datasheet
+images: draw
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd CELLS=nilsa_amp,nilsa_intrc,nilsa_comp \
+		-rd OUT=doc/images -r layout/snapshot.py
 
 cosim: $(COSIM_LIB)
 

@@ -147,8 +147,8 @@ def read_columns(path, columns):
     return data
 
 
-def subckt_lines(path, name):
-    """Ports and element lines (as token lists) of one subcircuit."""
+def logical_lines(path):
+    """Lines of a netlist without comments, with continuation lines joined."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         line = raw.split("$", 1)[0].strip()
@@ -158,9 +158,13 @@ def subckt_lines(path, name):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def subckt_lines(path, name):
+    """Ports and element lines (as token lists) of one subcircuit."""
     ports, body = None, []
-    for line in lines:
+    for line in logical_lines(path):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt" and fields[1] == name:

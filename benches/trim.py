@@ -22,6 +22,16 @@ MAX_CLOCKS = 2 * (RESET_CLOCKS + COUNT_CLOCKS) + 20
 RELEASE_CLOCKS = 3
 START_CLOCKS = 5
 
+# Trim design ratios: Vbig/Vs of the ladder, and Rz/Rin, by which the Rz step
+# at each ramp's start shortens the ramp
+LADDER_RATIO = 35
+RZ_OVER_RIN = 139.5e3 / 500e3
+
+# Windows in clocks after the start pulse where the ladder taps are read while
+# loaded: the end of the first reset (big tap), and the first ramp (small tap)
+BIG_WINDOW = (25, 31)
+SMALL_WINDOW = (36, 60)
+
 SEQUENCER_RTL = ROOT / "rtl" / "nilsa_trimseq.sv"
 COSIM_RTL = ROOT / "rtl" / "nilsa_trimseq_cosim.sv"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "nilsa_trimseq_cosim.so"
@@ -32,13 +42,6 @@ TAP_SELECTS = ["tm_big_pos", "tm_big_neg", "tm_small_pos", "tm_small_neg"]
 MODULATOR_PORTS = ("vdd vss inp inn clk bit cap2 cap1 cap0 "
                    "tm_open tm_bypass tm_reset tm_ref").split() + TAP_SELECTS
 
-# Mismatch draws compared between the decks, the integrator's resistors and
-# capacitors and the amplifier's input pair, as device and parameter
-DRAWS = ([(f"n.xint.xnet.{name}.nr1", "nsmm_rsh")
-          for name in ("xrinp", "xrinn", "xrrp", "xrrn", "xrzp", "xrzn")]
-         + [(f"c.xint.xnet.xcu{side}{unit}.c1", "capacitance")
-            for side in "pn" for unit in range(1, 11)]
-         + [(f"n.xint.xamp.{name}.nsg13_lv_nmos", "delvto") for name in ("xm1", "xm2")])
 DRAW_TOLERANCE = 1e-6
 
 # Order of the wrapper's dout vector, highest bit first
@@ -85,17 +88,38 @@ def run_ngspice(folder, name, deck):
     return spicerun.run_checked(folder, name, deck)
 
 
-def draw_echoes(prefix):
+def mismatch_draws(netlist):
+    """Devices whose mismatch draws the two decks must share, as device and parameter:
+    the integrator's resistors and capacitors and the amplifier's input pair.
+
+    They are found in the netlist, because an extracted cell names its devices anew.
+    """
+    def model(fields):
+        return [token for token in fields[1:] if "=" not in token][-1]
+
+    _, network = spicerun.subckt_lines(netlist, "nilsa_intrc")
+    _, amplifier = spicerun.subckt_lines(netlist, "nilsa_amp")
+    draws = [(f"n.xint.xnet.{fields[0].lower()}.nr1", "nsmm_rsh") for fields in network if model(fields) == "rppd"]
+    draws += [(f"c.xint.xnet.{fields[0].lower()}.c1", "capacitance")
+              for fields in network if model(fields) == "cap_cmim"]
+    draws += [(f"n.xint.xamp.{fields[0].lower()}.nsg13_lv_nmos", "delvto") for fields in amplifier
+              if model(fields) == "sg13_lv_nmos" and fields[2] in ("inp", "inn")]
+    if not any(parameter == "delvto" for _, parameter in draws):
+        raise BenchError("found no input pair in nilsa_amp to compare mismatch draws on")
+    return draws
+
+
+def draw_echoes(draws, prefix):
     lines = []
-    for index, (device, parameter) in enumerate(DRAWS):
+    for index, (device, parameter) in enumerate(draws):
         first, rest = device.split(".", 1)
         lines.append(f"let value = @{first}.{prefix}{rest}[{parameter}]")
         lines.append(f'echo "readout draw{index} $&value"')
     return "\n".join(lines)
 
 
-def compare_draws(trim, rc):
-    for index, (device, parameter) in enumerate(DRAWS):
+def compare_draws(draws, trim, rc):
+    for index, (device, parameter) in enumerate(draws):
         name = f"draw{index}"
         first, second = require(trim, name, "trim"), require(rc, name, "rc")
         scale = max(abs(first), abs(second), 1e-30)
@@ -104,7 +128,7 @@ def compare_draws(trim, rc):
                              f"the trim deck {first:.6g}")
 
 
-def trim_deck(header, netlist, stdcell, vdd, options):
+def trim_deck(header, netlist, stdcell, vdd, options, draws):
     half = vdd / 2
     release = (RELEASE_CLOCKS + 0.25) * PERIOD
     start = (START_CLOCKS + 0.25) * PERIOD
@@ -118,6 +142,8 @@ def trim_deck(header, netlist, stdcell, vdd, options):
     echoes = "\n".join(f"let value = r_{name}[last]\necho \"readout {name} $&value\""
                        for name in READOUTS)
     selects = " ".join(TAP_SELECTS)
+    big_from, big_to = ((START_CLOCKS + 1 + clock) * PERIOD for clock in BIG_WINDOW)
+    small_from, small_to = ((START_CLOCKS + 1 + clock) * PERIOD for clock in SMALL_WINDOW)
 
     return f"""Nilsa trim with the sequencer in d_cosim
 .include {header}
@@ -167,18 +193,60 @@ Aread [{read_in}] [{read_out}] readout
 .model readout dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 
 .control
-save {read_out}
+save {read_out} xmod.bigp xmod.bign xmod.smallp xmod.smalln
 stop when v(r_done) > 0.9
 tran {PERIOD / 50} {stop} uic
+let big_tap = v(xmod.bigp) - v(xmod.bign)
+let small_tap = v(xmod.smallp) - v(xmod.smalln)
+meas tran ladder_big avg big_tap from={big_from} to={big_to}
+meas tran ladder_small avg small_tap from={small_from} to={small_to}
+echo "readout ladder_big $&ladder_big"
+echo "readout ladder_small $&ladder_small"
 let last = length(time) - 1
 let value = time[last]
 echo "readout time $&value"
 {echoes}
-{draw_echoes("xmod.")}
+{draw_echoes(draws, "xmod.")}
 quit
 .endc
 .end
 """
+
+
+def print_error_terms(trim_readouts, rc, code, count_pos, count_neg, s_nom):
+    """Split the trim's RC error into its terms, each in percent of RC.
+
+    code_step: the error at the best code for the true RC, which no count can remove.
+    count: the sum S against the count of an exact trim, 2*35*(RC - Rz*C)/T, which
+    holds the ladder, offset, Rz step and comparator terms below, the one-count
+    steps of the two ramps and the amplifier's settling. The comparator decides
+    on clock edges, so its delay moves a trip only within a count step, and its
+    latency through the latch is part of nominal_sum, the typical design's S_NOM
+    against the exact count at the nominal RC.
+    """
+    def exact_count(rc010):
+        return 2 * LADDER_RATIO * rc010 * (1 - RZ_OVER_RIN / LADDER_RATIO) / PERIOD
+
+    rc010 = rc * 5 / (3 + code)
+    steps = [(3 + k) / 5 * rc010 / spicerun.RC_NOMINAL - 1 for k in range(8)]
+    code_step = min(steps, key=abs)
+    total = count_pos + count_neg
+    big = require(trim_readouts, "ladder_big", "trim")
+    small = require(trim_readouts, "ladder_small", "trim")
+    offset = ((count_pos - count_neg) / total) ** 2
+    terms = {
+        "code_step": code_step,
+        "count": total / exact_count(rc010) - 1,
+        "ladder": abs(big / small) / LADDER_RATIO - 1,
+        "offset": offset,
+        "rz_step": -RZ_OVER_RIN / LADDER_RATIO,
+        "count_step": 2 / total,
+        "nominal_sum": s_nom / exact_count(spicerun.RC_NOMINAL) - 1,
+    }
+    print(f"trim: ladder {big * 1e3:.2f} mV and {small * 1e3:.3f} mV loaded, RC at code 010 {rc010 * 1e6:.4g} us",
+          flush=True)
+    for name, value in terms.items():
+        print(f"term_{name}_pct = {100 * value:.4g}")
 
 
 def main():
@@ -196,6 +264,7 @@ def main():
         if not path.is_file():
             raise BenchError(f"missing {path}" + (f" ({hint})" if hint else ""))
     s_nom = nominal_sum()
+    draws = mismatch_draws(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, pdk_root)
 
@@ -207,7 +276,7 @@ def main():
     for attempt, options in enumerate(TRIM_OPTIONS):
         name = "trim" if attempt == 0 else f"trim_rerun{attempt}"
         try:
-            trim_readouts = run_ngspice(folder, name, trim_deck(header, netlist, stdcell, vdd, options))
+            trim_readouts = run_ngspice(folder, name, trim_deck(header, netlist, stdcell, vdd, options, draws))
             break
         except TimestepError as error:
             if attempt == len(TRIM_OPTIONS) - 1:
@@ -230,15 +299,15 @@ def main():
     ports, _ = spicerun.subckt_lines(LEVELS, "nilsa_mod")
     if ports != MODULATOR_PORTS:
         raise BenchError(f"nilsa_mod has ports {' '.join(ports)}, expected {' '.join(MODULATOR_PORTS)}")
-    rc_readouts = run_ngspice(folder, "rc", spicerun.integrator_rc_deck(header, netlist, code, draw_echoes("")))
+    rc_readouts = run_ngspice(folder, "rc", spicerun.integrator_rc_deck(header, netlist, code, draw_echoes(draws, "")))
     gain = require(rc_readouts, "gain", "rc")
     phase = require(rc_readouts, "phase", "rc")
 
     # Check that both decks drew the same mismatch
-    compare_draws(trim_readouts, rc_readouts)
-    rin_p, rin_n = require(rc_readouts, "draw0", "rc"), require(rc_readouts, "draw1", "rc")
-    print(f"trim: the decks agree on {len(DRAWS)} mismatch draws "
-          f"(nsmm_rsh of XRINP {rin_p:.4g}, XRINN {rin_n:.4g})", flush=True)
+    compare_draws(draws, trim_readouts, rc_readouts)
+    first = require(rc_readouts, "draw0", "rc")
+    print(f"trim: the decks agree on {len(draws)} mismatch draws "
+          f"({draws[0][1]} of {draws[0][0]} {first:.4g})", flush=True)
     print(f"trim: gain {gain:.4g} at {spicerun.RC_FREQUENCY:g} Hz, phase {phase:.2f} deg", flush=True)
     rc = spicerun.rc_from_gain(gain)
 
@@ -253,6 +322,7 @@ def main():
     print(f"rc_s = {rc:.6g}")
     print(f"rc_error_pct = {rc_error_pct(rc, spicerun.RC_NOMINAL):.4g}")
     print(f"code_agrees = {int(code == expected)}")
+    print_error_terms(trim_readouts, rc, code, count_pos, count_neg, s_nom)
     return 0
 
 

@@ -47,27 +47,4 @@ XM11 cd2 vref ctail vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17u ps=
 XM11B cd1 vref ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ reference unit into XM12, halves the CMFB gain so the loop crosses near 1 MHz
 XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ 1 uA diode; XM3 then carries 2.75 uA, the pair's side current, at zero CM error
 XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ matched to XM12, equal drain voltages on both sides of the pair
-
-* wire loads
-Cw_tail tail vss 5f
-Cw_d1n d1n vss 5f
-Cw_d1p d1p vss 5f
-Cw_vcas vcas vss 5f
-Cw_pbias pbias vss 5f
-Cw_o1n o1n vss 5f
-Cw_o1p o1p vss 5f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
-Cw_ccp ccp vss 5f
-Cw_ccn ccn vss 5f
-Cw_cms cms vss 5f
-Cw_senp senp vss 5f
-Cw_senn senn vss 5f
-Cw_vref vref vss 5f
-Cw_ctail ctail vss 5f
-Cw_cd1 cd1 vss 5f
-Cw_cd2 cd2 vss 5f
-Cw_iamp iamp vss 5f
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
 .ends nilsa_amp

@@ -35,43 +35,43 @@ XCUN10 vgn s2n cap_cmim w=27.9u l=27.9u $ code bit 2
 
 * code switches on the Rz side, away from the virtual grounds
 XMS0PN s0p cap0 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long L conducts at ss, -40 C; W/L 4
-XMS0PP s0p ncap0 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ twice the NMOS for equal R_on
+XMS0PP s0p ncap0 zp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ W/L 10, since above 0.6 V at ss and -40 C the PMOS alone conducts; R_on 4.4 kohm worst
 XMS0NN s0n cap0 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
-XMS0NP s0n ncap0 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS0NP s0n ncap0 zn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ as XMS0PP
 XMS1PN s1p cap1 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
-XMS1PP s1p ncap1 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS1PP s1p ncap1 zp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ as XMS0PP
 XMS1NN s1n cap1 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
-XMS1NP s1n ncap1 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS1NP s1n ncap1 zn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ as XMS0PP
 XMS2PN s2p cap2 zp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
-XMS2PP s2p ncap2 zp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS2PP s2p ncap2 zp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ as XMS0PP
 XMS2NN s2n cap2 zn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS0PN
-XMS2NP s2n ncap2 zn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ as XMS0PP
+XMS2NP s2n ncap2 zn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ as XMS0PP
 
 * reset resistors, switched at the output end
 XRRP vgp rp vss rppd w=1u l=1946u b=0 $ Rrst = Rin, gain -1 in reset
 XRRN vgn rn vss rppd w=1u l=1946u b=0 $ matched to XRRP
 XMRPN rp tm_reset outn vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMRPP rp nreset outn vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMRPP rp nreset outn vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMRNN rn tm_reset outp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMRNP rn nreset outp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMRNP rn nreset outp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 
 * trim input select: big or small tap, either polarity, one-hot from the sequencer
 XMBPPN inp tm_big_pos bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBPPP inp nbig_pos bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBPPP inp nbig_pos bigp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMBPNN inn tm_big_pos bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBPNP inn nbig_pos bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBPNP inn nbig_pos bign vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMBNPN inp tm_big_neg bign vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBNPP inp nbig_neg bign vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNPP inp nbig_neg bign vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMBNNN inn tm_big_neg bigp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMBNNP inn nbig_neg bigp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMBNNP inn nbig_neg bigp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMSPPN inp tm_small_pos smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSPPP inp nsmall_pos smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPPP inp nsmall_pos smallp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMSPNN inn tm_small_pos smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSPNP inn nsmall_pos smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSPNP inn nsmall_pos smalln vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMSNPN inp tm_small_neg smalln vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSNPP inp nsmall_neg smalln vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNPP inp nsmall_neg smalln vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 XMSNNN inn tm_small_neg smallp vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long-L transmission gate
-XMSNNP inn nsmall_neg smallp vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ long-L transmission gate
+XMSNNP inn nsmall_neg smallp vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ long-L transmission gate
 
 * control inverters, minimum logic devices
 XIC0N ncap0 cap0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
@@ -90,38 +90,4 @@ XISSPN nsmall_pos tm_small_pos vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p
 XISSPP nsmall_pos tm_small_pos vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
 XISSNN nsmall_neg tm_small_neg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic inverter
 XISSNP nsmall_neg tm_small_neg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ logic inverter
-
-* wire loads
-Cw_inp inp vss 10f
-Cw_inn inn vss 10f
-Cw_vgp vgp vss 15f
-Cw_vgn vgn vss 15f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
-Cw_zp zp vss 5f
-Cw_zn zn vss 5f
-Cw_s0p s0p vss 5f
-Cw_s0n s0n vss 5f
-Cw_s1p s1p vss 5f
-Cw_s1n s1n vss 5f
-Cw_s2p s2p vss 5f
-Cw_s2n s2n vss 5f
-Cw_rp rp vss 5f
-Cw_rn rn vss 5f
-Cw_bigp bigp vss 5f
-Cw_bign bign vss 5f
-Cw_smallp smallp vss 5f
-Cw_smalln smalln vss 5f
-Cw_ncap0 ncap0 vss 5f
-Cw_ncap1 ncap1 vss 5f
-Cw_ncap2 ncap2 vss 5f
-Cw_nreset nreset vss 5f
-Cw_nbig_pos nbig_pos vss 5f
-Cw_nbig_neg nbig_neg vss 5f
-Cw_nsmall_pos nsmall_pos vss 5f
-Cw_nsmall_neg nsmall_neg vss 5f
-Cw_tm_big_pos tm_big_pos vss 5f
-Cw_tm_big_neg tm_big_neg vss 5f
-Cw_tm_small_pos tm_small_pos vss 5f
-Cw_tm_small_neg tm_small_neg vss 5f
 .ends nilsa_intrc

@@ -6,7 +6,8 @@ specification and the plan. Each finding below is a failing case worked by hand.
 design now does, and the last column names the bench or run that shows it. Rows F1 to F10 come from
 that review. Rows R1 and R2 come from a second reading of the plan and the specification, in which
 nothing was simulated; each was then checked with the shortest run that could show it. Rows G1 to
-G9 come from a review of the first circuit, read netlist by netlist and run on a clean clone.
+G9 come from a review of the first circuit, read netlist by netlist and run on a clean clone. Rows
+H1 to H8 come from the corner tests of the plan's review and from drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ G9 come from a review of the first circuit, read netlist by netlist and run on a
      - Idac is the sum of a PTAT and a CTAT current, both set by rppd like Rin, zero-TC at 27 C.
        Every bench drives 0.25 V peak, whatever the corner.
      - ``fullscale`` prints ``full_scale_v`` from DC records at +-0.25 V; row ``full_scale``
-       (0.465 to 0.535 V, see R1). The 0.45 V run at slow is not built yet.
+       (0.465 to 0.535 V, see R1). ``make overload`` runs a 0.45 V peak at slow and prints the
+       recovery (doc/notes/overload-recovery.md).
    * - F2
      - Quantisation noise was budgeted from 6.02N + 1.76 with a step of FS. With levels of +-FS it is
        39 uV ideal and 42 to 48 uV with the passive pole, so the stretch row fails on quantisation.
@@ -43,22 +45,24 @@ G9 come from a review of the first circuit, read netlist by netlist and run on a
        and the comparator saw only 1.7 mV per quantiser unit at slow.
      - serious
      - Ra stays rhigh at 2.61 Mohm with tau_p = 64 us at typical. Comparator input noise is to stay
-       under 0.3 mV rms at slow.
-     - AC of the passive section and comparator .noise at slow are not built yet.
+       under 0.3 mV rms at slow, which needed 41 fF on its integration nodes (H2).
+     - ``passive_ac`` prints the pole and zero with the comparator load (1.54 and 107 kHz at slow,
+       4.47 and 154 kHz at fast) and the comparator's input noise; row ``comparator_noise`` at slow.
    * - F5
      - The virtual-ground capacitance with Rin and Rz in parallel makes a pole near 2.9 MHz in the
        integrator loop, leaving about 45 degrees against the 55 degree row.
      - serious
      - Rz*C = 0.646 T (the smaller root). Rc is a lead, 41 kohm against 1/gm2 of about 9 kohm.
-     - ``loop_stb`` at every corner (schematic until the core is drawn). The run with the
-       virtual-ground capacitance doubled is not built yet.
+     - ``loop_stb`` at every corner on the extracted core; row ``loop_pm_doubled_cvg`` (45 degrees)
+       on the same loop with 0.5 pF more on each virtual ground.
    * - F6
      - At ss, 1.08 V and -40 C short-channel transmission gates at vdd/2 are nearly off, and the trim
        picked code 000.
      - serious
      - Every analog switch is a transmission gate of L = 1 um and W/L of at least 4. The cosim
        bridges drive the IP through kit buffers on the corner's supply.
-     - ``trim`` at slow. The R_on sweep is not built yet.
+     - ``trim`` at slow. ``switch_ron`` (``make review``) sweeps the gate from 0.3 to 0.8 V at slow
+       and at ff, 105 C, 1.08 V (H1).
    * - F7
      - The ladder's source resistance differed between big and small taps, so S came out 17% low at
        typical and the trim picked code 011.
@@ -85,7 +89,8 @@ G9 come from a review of the first circuit, read netlist by netlist and run on a
        14.6% against the 15% row.
      - minor
      - Every other trim error must stay under 3% together.
-     - ``trim_rc_mismatch`` samples; the split of each error term is not printed yet.
+     - ``trim`` prints each term (``term_*_pct``) at every corner and mismatch sample
+       (doc/notes/trim-error-terms.md).
    * - R1
      - A DAC current 30% high at fast gives a full scale of 0.65 V. The model takes its DAC current
        from the same corner, so model and transistors agree and the SNDR rows still pass, while
@@ -168,3 +173,66 @@ G9 come from a review of the first circuit, read netlist by netlist and run on a
      - The DAC comment gives the switches' triode operating point. Both trim decks print 28
        mismatch draws and the bench fails if any differ.
      - ``trim``; a DAC operating point at every corner (doc/notes/dac-switch-triode.md).
+   * - H1
+     - The transmission gates of every analog switch reached 5.2 kohm at 0.67 V at slow, over the
+       plan's 5 kohm, because the NMOS is nearly off there and the 8/1 PMOS carries alone.
+     - minor
+     - The PMOS of every such gate is 10/1. The worst on-resistance is 4.4 kohm at slow and 2.5 kohm
+       at ff, 105 C, 1.08 V (doc/notes/switch-on-resistance.md).
+     - ``switch_ron`` (``make review``).
+   * - H2
+     - The comparator's input noise over its integration window was 0.33 mV rms at slow, over the
+       plan's 0.3 mV, since dp and dn fell in 0.27 ns and the noise bandwidth was 1.8 GHz.
+     - minor
+     - 41 fF MIMs on dp and dn stretch the integration to 0.85 ns; the noise is 0.20 mV rms at slow
+       and the resolve time at 1 mV 3.6 ns (doc/notes/comparator-noise.md).
+     - ``passive_ac``, row ``comparator_noise``; ``comparator``.
+   * - H3
+     - At ss with fast passives the operating points of ``loop_stb`` and ``cmfb_stb`` failed, and
+       the transient fallback left the DAC timer low and the outputs 1 V apart, so no margin was
+       measured there.
+     - minor
+     - Both decks set the DAC timer and the loop nodes in a ``.nodeset``, and ``loop_stb``'s servo
+       is 20 uA/V (doc/notes/servo-gmin-stepping.md).
+     - ``make crossings`` (doc/notes/corner-crossings.md).
+   * - H4
+     - The first drawn comparator decided -1 mV wrong on its extracted netlist. Its latch nodes a
+       and b coupled 1.22 and 1.64 fF to clki, and 0.04 fF of difference moves the threshold by
+       about 1 mV.
+     - serious
+     - The latch is drawn mirror-exact around its crossing, with a and b each between two clki
+       tracks: 1.942 against 1.938 fF (doc/notes/comparator-layout-symmetry.md).
+     - ``signoff/nilsa_comp.toml``, row ``comp_resolve_alone`` on both signs; ``comparator``.
+   * - H5
+     - Magic's netlist holds every finger and resistor segment as a device of its own, 213 in the
+       amplifier against 30 in the schematic, so a clock of the modulator cost 1.4 s of CPU against
+       0.7 s, and the sine records would pass CI's 45 minutes.
+     - serious
+     - ``layout/reduce.py`` joins parallel fingers and series segments back into the schematic's
+       devices and moves the capacitance of each joined node half to each end, keeping all of
+       Magic's wiring capacitance. The modulator simulates this netlist, which signoff holds to
+       the schematic. A clock costs 0.74 s.
+     - ``make layout``, ``tests/test_reduce.py``; CI bench run times.
+   * - H6
+     - The trim bench compared the two decks' mismatch draws on the schematic's device names, so it
+       failed on the extracted integrator, whose devices are renumbered.
+     - minor
+     - The devices are found in the netlist: every rppd and cmim of the network and the amplifier's
+       input pair.
+     - ``trim``.
+   * - H7
+     - On the extracted core the virtual grounds carry 52 fF each to vss and 72 fF between them. The
+       loop's crossover fell from 3.2 to 2.2 MHz and its margin from 81 to 68 degrees at tt.
+     - minor
+     - None needed: the margin holds 55 degrees at every corner, and 45 degrees with 0.5 pF more on
+       each virtual ground.
+     - ``loop_stb``, rows ``loop_phase_margin`` and ``loop_pm_doubled_cvg``.
+   * - H8
+     - The sine record at fast is marginal. On the extracted core it gives 66.2 dB, with the second
+       harmonic at -66.7 dBc. Small changes move it from 62.7 to 67.0 dB (schematics with and
+       without the comparator's integration capacitors or the wider switch PMOS), and balancing
+       the core's p/n wiring gave 66.6 dB with added capacitors and 64.1 dB with mirrored routing.
+     - serious
+     - Not found yet. The row is met by 0.2 dB on the extracted core, and the routing that
+       balanced the p/n wiring was not taken.
+     - ``conversion`` at fast; listed in the open items of the README.

@@ -40,6 +40,20 @@ Each conversion record runs at the capacitor code that the trim picks at its cor
 
 The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). The last clean-clone CI run took 2326 s on 8 cores, and its processes used 186 minutes of CPU. The longest bench, `conversion_long`, took 2302 s of that.
 
+## Layout
+
+The integrator core and the comparator are drawn by one KLayout script, `layout/nilsa_layout.py`, from the kit's PCells. `make layout` draws them, and `signoff extract` matches and extracts each (capacitance only). The other blocks are simulated from their schematics.
+
+| cell | area | contents |
+|---|---|---|
+| nilsa_amp | 14,979 um2 | input pair as 20 units in ABBA order with end dummies, mirrored loads and second stage, the Miller pairs, and the CMFB sense and reference resistors as interleaved rhigh segments |
+| nilsa_intrc | 68,046 um2 | 4 by 5 common-centroid MIM array with a dummy ring, Rin, Rrst and Rz pairs as interleaved rppd segments with end dummies, and one row of switches and inverters |
+| nilsa_comp | 1,853 um2 | input pair with end dummies, a mirror-symmetric latch, the kickback and integration MIMs, and the logic to one side |
+
+Magic's netlist holds every finger and resistor segment as a device of its own, which doubles the CPU of a modulator transient. `layout/reduce.py` joins them back into the schematic's devices and keeps all of the wiring capacitance, and the modulator's benches simulate that netlist, which signoff holds to the schematic. Each drawn cell also has its own configuration (`signoff/nilsa_amp.toml`, `signoff/nilsa_intrc.toml`, `signoff/nilsa_comp.toml`) that runs DRC, LVS and one row on Magic's own netlist.
+
+![nilsa_intrc](doc/images/layout_nilsa_intrc.png)
+
 ## Using it
 
 You need the machine's EDA tools (ngspice 45, Verilator, Python 3 with numpy) and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the machine. It simulates every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -50,18 +64,24 @@ Each of these commands does its own set-up on a fresh machine:
 |---|---|
 | `make convert` | runs the long record of the whole transistor modulator at typical and prints its SNDR (`conversion_long.sndr_db`), in about 40 minutes |
 | `make test` | runs the measurement tests, then `signoff run signoff/nilsa.toml` on every bench and corner |
-| `make review` | prints the DAC noise estimate from .noise at each corner, which no locked row judges |
+| `make review` | prints the DAC noise estimate from .noise, the passive section's pole and zero with the comparator's input noise at each corner, and the switch on-resistance at slow and at ff, 105 C, 1.08 V |
+| `make overload` | runs a 0.45 V peak input at slow for the middle half of 1024 clocks and prints the recovery after it falls back to 0.25 V |
+| `make duty` | runs the sine record with the clock high for 45% and 55% of the period at tt and slow |
+| `make crossings` | runs each block's bench at the corner crossings that the specification allows (`benches/crossings.toml`) |
+| `make layout` | draws nilsa_amp, nilsa_intrc and nilsa_comp, extracts them and reduces the netlists for the transients |
+| `make images` | writes the layout pictures in `doc/images/` |
 
-CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`, each bench's run time and the CPU time of the whole run.
+CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`, each bench's run time and the CPU time of the whole run. `make test` draws the core first and runs `signoff run` on `signoff/nilsa_amp.toml`, `signoff/nilsa_intrc.toml` and `signoff/nilsa_comp.toml` (DRC, LVS and one row of each drawn cell alone) before `signoff/nilsa.toml`.
 
-## Layout of the project
+## Project folders
 
 | folder | contents |
 |---|---|
 | `cells/` | one leaf subcircuit a file, and the levels `nilsa_int` and `nilsa_mod` |
 | `benches/` | ngspice decks, the trim and conversion command benches and their shared ngspice helpers |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
+| `layout/` | the KLayout script that draws the core, the netlist reduction and the picture script |
 | `measure/` | SNDR, full scale and trim-code measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the modulator and of each drawn cell, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the design review table, notes on design failures and the layout pictures |
