@@ -15,30 +15,32 @@ The comparator samples on the rising clock edge, and the D-latch passes its deci
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (no layout is drawn yet), from one `signoff run signoff/nilsa.toml` in a clean clone of the project, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C).
+Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone of the project, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C). nilsa_amp, nilsa_intrc and nilsa_comp are simulated from their extracted layouts (capacitance only, reduced by `layout/reduce.py`), and the other blocks from their schematics.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| amplifier DC gain with its load | at least 60 dB | 70.6 dB | fast | met (schematic) |
-| integrator loop phase margin | at least 55 deg | 77.7 deg | fast | met (schematic) |
-| CMFB loop phase margin | at least 55 deg | 68.4 deg | slow | met (schematic) |
-| comparator, 1 mV resolved after an opposite decision | at most 100 ns | 3.0 ns | slow | met (schematic) |
-| supply current, running | at most 50 uA | 33.1 uA | tt | met (schematic) |
+| amplifier DC gain with its load | at least 60 dB | 70.6 dB | fast | met (extracted) |
+| integrator loop phase margin | at least 55 deg | 65.9 deg | fast | met (extracted) |
+| loop margin with 0.5 pF more on each virtual ground (project row) | at least 45 deg | 60.5 deg | fast | met (extracted) |
+| CMFB loop phase margin | at least 55 deg | 63.3 deg | slow | met (extracted) |
+| comparator, 1 mV resolved after an opposite decision | at most 100 ns | 3.6 ns | slow | met (extracted) |
+| comparator input noise, .noise estimate (project row) | at most 0.3 mV | 0.20 mV | slow | met (extracted) |
+| supply current, running | at most 50 uA | 33.2 uA | tt | met (extracted core) |
 | bias and DAC start-up, 90% | at most 20 us | 14.9 us | slow | met (schematic) |
-| SNDR, long record (2560 clocks) | at least 66 dB | 70.3 dB | tt | met (schematic) |
-| SNDR, sine record (2048 clocks) | at least 66 dB | 66.8 dB | tt | met (schematic); 76.6 dB at slow, 68.3 dB at fast |
-| RC error after trim | at most 15% | 3.0% | slow | met (schematic) |
-| RC error after trim, 5 mismatch samples | at most 15% | 0.84% | tt | met (schematic) |
-| full scale (project row) | 0.465 to 0.535 V | 0.525 V | slow | met (schematic); 0.500 V at tt, 0.508 V at fast |
-| amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.3 dB | fast | met (schematic) |
+| SNDR, long record (2560 clocks) | at least 66 dB | 68.7 dB | tt | met (extracted core) |
+| SNDR, sine record (2048 clocks) | at least 66 dB | 66.2 dB | fast | met (extracted core); 69.6 dB at tt, 71.5 dB at slow |
+| RC error after trim | at most 15% | 2.5% | slow | met (extracted core) |
+| RC error after trim, 5 mismatch samples | at most 15% | 1.35% | tt | met (extracted core) |
+| full scale (project row) | 0.465 to 0.535 V | 0.525 V | slow | met (extracted core); 0.500 V at tt, 0.508 V at fast |
+| amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.3 dB | fast | met (extracted) |
 | trim ladder Vbig/Vs error against 35 (project row) | at most 0.3% | 0.021% | slow | met (schematic) |
-| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 10.1 uV | tt | met (schematic) |
+| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 16.1 uV | tt | met (extracted core) |
 | SNDR from the model, and model agreement | at least 66 dB, at most 2% FS | none | | open: the model is not built |
 | sequencer bench, reset test and flow | | none | | open: not built |
 
-Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.24, 0.23 and 0.27 V per side. The sine records at tt and fast are under the 69 dB that would leave the model's rows margin. `signoff/pending` lists every open row with its reason, and `doc/notes/` keeps each design failure met so far.
+Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.23, 0.23 and 0.26 V per side. The sine record at fast meets its row by only 0.2 dB, limited by a second harmonic near -67 dBc whose cause is not found yet (row H8 of doc/design_review.rst). `signoff/pending` lists every open row with its reason, and `doc/notes/` keeps each design failure met so far.
 
-The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). The last clean-clone CI run took 2326 s on 8 cores, and its processes used 186 minutes of CPU. The longest bench, `conversion_long`, took 2302 s of that.
+The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.72 to 0.75 s of CPU. The last clean-clone CI run took 1959 s on 8 cores, and its processes used 186 minutes of CPU. The longest bench, `conversion_long`, took 1905 s of that.
 
 ## Layout
 

@@ -16,9 +16,9 @@ The comparator decides on clock edges, so its delay moves a trip only within a c
 
 | corner | code | S | RC error | code step | count | nominal sum | count less nominal | ladder | offset | count step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 010 | 206 | 1.49 | 1.49 | -2.66 | -2.17 | -0.49 | -0.005 | 0 | 0.97 |
+| tt | 010 | 204 | 1.30 | 1.30 | -3.43 | -2.17 | -1.26 | -0.005 | 0 | 0.98 |
 | slow | 001 | 246 | 2.54 | -2.54 | -3.17 | -2.17 | -1.00 | 0.014 | 0 | 0.81 |
 | fast | 011 | 166 | 0.37 | -0.37 | -4.12 | -2.17 | -1.95 | -0.015 | 0 | 1.21 |
-| tt, 5 mismatch samples | 010 | 205 to 207 | 1.47 to 1.56 | 1.47 to 1.56 | -3.14 to -2.17 | -2.17 | -0.97 to 0 | -0.17 to 0.19 | 0.01 to 0.84 | 0.97 |
+| tt, 5 mismatch samples | 010 | 203 to 205 | 1.28 to 1.35 | 1.28 to 1.35 | -3.94 to -2.96 | -2.17 | -1.77 to -0.79 | -0.17 to 0.08 | 0.002 to 0.40 | 0.97 to 0.99 |
 
-The count error stays within 2% at every corner, under the 3% that the code step leaves for all the other terms together. The tt rows come from `signoff sim signoff/nilsa.toml trim --corner tt` on Magic's netlists of the drawn core, slow and fast from the same bench on the reduced netlists (`layout/reduce.py`); all are transistor runs with the sequencer in d_cosim.
+The count error stays within 2% at every corner, under the 3% that the code step leaves for all the other terms together. The figures come from the `trim` bench of a clean-clone CI run (`signoff run signoff/nilsa.toml`), a transistor run of the extracted core (reduced netlists of `layout/reduce.py`) with the sequencer in d_cosim.
