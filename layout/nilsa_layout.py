@@ -174,6 +174,23 @@ def amp_resistor_array(cell, device, w, length, x0, y0, pitch, members):
     return ends
 
 
+def amp_divider(cell, strips, x0, y0):
+    """Interleave two equal rhigh chains and join their inner ends below the array.
+
+    Returns the outer ends' x, the heads' y and the y of the inner joint.
+    """
+    chains = amp_resistor_array(cell, "rhigh", 0.5, 31, x0, y0, 1.0,
+                                {"first": list(range(0, strips, 2)), "second": list(range(1, strips, 2))})
+    first_x, middle_first, head_y = chains["first"]
+    middle_second, second_x, _ = chains["second"]
+    middle_y = y0 - 1.8
+    for x in (middle_first, middle_second):
+        via(cell, x, head_y, 1, 2)
+        rect(cell, 2, x - 0.2, middle_y, x + 0.2, head_y)
+    rect(cell, 2, middle_second, middle_y - 0.2, middle_first, middle_y + 0.2)
+    return first_x, second_x, head_y, middle_y
+
+
 def amp_mim(cell, x, y, island_x):
     """Place a 36 um MIM and bring its top plate down to a via stack below it."""
     place(cell, "cmim", {"w": "36u", "l": "36u"}, x, y)
@@ -284,30 +301,13 @@ def draw_nilsa_amp(cell):
         rect(cell, 4, outx, head_y - 0.2, lane, head_y + 0.2)
 
     # interleave the common-mode sense pair
-    sense = amp_resistor_array(cell, "rhigh", 0.5, 31, -20, y_res, 1.0,
-                               {"p": list(range(0, 40, 2)), "n": list(range(1, 40, 2))})
-    senp_x, cms_p, head_y = sense["p"]
-    cms_n, senn_x, _ = sense["n"]
-    cms_y = y_res - 1.8
-    for x in (cms_p, cms_n):
-        via(cell, x, head_y, 1, 2)
-        rect(cell, 2, x - 0.2, cms_y, x + 0.2, head_y)
-    rect(cell, 2, cms_n, cms_y - 0.2, cms_p, cms_y + 0.2)
+    senp_x, senn_x, head_y, cms_y = amp_divider(cell, 40, -20, y_res)
     for x, name in ((senp_x, "senp"), (senn_x, "senn")):
         via(cell, x, head_y, 1, 3)
         pin(cell, 3, name, x - 0.2, head_y - 0.2, x + 0.2, head_y + 0.2)
 
     # interleave the reference divider
-    y_div = 142
-    divider = amp_resistor_array(cell, "rhigh", 0.5, 31, -40, y_div, 1.0,
-                                 {"top": list(range(0, 80, 2)), "bottom": list(range(1, 80, 2))})
-    vdd_x, vref_top, div_head = divider["top"]
-    vref_bottom, vss_x, _ = divider["bottom"]
-    vref_y = y_div - 1.8
-    for x in (vref_top, vref_bottom):
-        via(cell, x, div_head, 1, 2)
-        rect(cell, 2, x - 0.2, vref_y, x + 0.2, div_head)
-    rect(cell, 2, vref_bottom, vref_y - 0.2, vref_top, vref_y + 0.2)
+    vdd_x, vss_x, div_head, vref_y = amp_divider(cell, 80, -40, 142)
     via(cell, vdd_x, div_head, 1, 3)
     via(cell, vss_x, div_head, 1, 3)
 
