@@ -5,7 +5,7 @@ COSIM_RTL     := rtl/nilsa_trimseq_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/nilsa_trimseq_cosim.so
 
-.PHONY: setup convert test review overload duty crossings draw layout images cosim lint clean
+.PHONY: setup convert test review overload duty crossings sweeps plots draw layout images cosim seqbench lint flow clean
 
 PYTHON ?= python3
 
@@ -48,6 +48,15 @@ crossings: setup
 	signoff sim benches/crossings.toml amp_ac loop_stb cmfb_stb comparator startup trimref passive_ac switch_ron \
 		--corner $(CROSSINGS) -j 2 --out build/review/crossings
 
+# Sweep the model's SNDR against input level and frequency at typical
+sweeps: setup
+	signoff sim signoff/nilsa.toml model_sweep --corner tt --out build/review/sweep
+
+# Draw the datasheet plots from the sweep and from the last whole signoff run
+plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plot_datasheet.py --sweep build/review/sweep/spec/model_sweep/tt --run build/signoff/nilsa
+
 # Draw the core cells from the kit's PCells
 DRAWN := nilsa_amp nilsa_intrc nilsa_comp
 draw:
@@ -76,9 +85,17 @@ $(COSIM_LIB): $(SEQUENCER_RTL) $(COSIM_RTL)
 		$(CURDIR)/$(SEQUENCER_RTL) $(CURDIR)/$(COSIM_RTL)
 	mv $(COSIM_DIR)/.so $@
 
+# Run the sequencer's self-checking bench around the model at typical
+seqbench:
+	bash benches/seq_bench.sh
+
 lint:
 	verilator --lint-only -Wall $(SEQUENCER_RTL)
 	verilator --lint-only -Wall --top-module nilsa_trimseq_cosim $(SEQUENCER_RTL) $(COSIM_RTL)
+
+# Run the sequencer through the OpenROAD flow in build/flow and print its violations and slacks
+flow:
+	env -u SIGNOFF_DIR bash flow/seq_flow.sh
 
 clean:
 	rm -rf $(COSIM_DIR)

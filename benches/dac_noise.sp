@@ -2,7 +2,8 @@
 
 * The in-band figure is an estimate from .noise at a static bit. ngspice has no periodic noise
 * analysis, so noise above 8 kHz that the bitstream folds into the band is taken as 8/512 of its
-* integral from 8 kHz to 2 MHz.
+* integral from 8 kHz to 2 MHz. dac_noise_uv integrates the band from 1 kHz, dac_noise_lf_uv from
+* 10 Hz, and both add the same folded part.
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -44,24 +45,38 @@ if src_ua < 0.2
   quit 1
 end
 set idac_value = "$&idac_ua"
+set source_value = "$&src_ua"
 
-* integrate the band and the region above it
+* integrate the band, the band down to 10 Hz, and the region above it
+* A bridge sensor's signal reaches DC, so the second figure also counts the flicker below 1 kHz.
 echo "dac_noise: noise 1 kHz to 8 kHz"
 noise v(diff) Vin dec 50 1k 8k 1
 let band = onoise_total^2
 set band_value = "$&band"
+echo "dac_noise: noise 10 Hz to 8 kHz"
+noise v(diff) Vin dec 50 10 8k 1
+let low = onoise_total^2
+set low_value = "$&low"
 echo "dac_noise: noise 8 kHz to 2 MHz"
 noise v(diff) Vin dec 50 8k 2meg 1
 let above = onoise_total^2
 let band = $band_value
+let low = $low_value
 
 * input-referred through Rin = 500 kohm
 let band_uv = 500e3 * sqrt(band) * 1e6
 let folded_uv = 500e3 * sqrt(above * 8e3 / 512e3) * 1e6
 let dac_noise_uv = 500e3 * sqrt(band + above * 8e3 / 512e3) * 1e6
-echo "dac_noise: in band $&band_uv uV, folded $&folded_uv uV"
+let low_uv = 500e3 * sqrt(low) * 1e6
+let dac_noise_lf_uv = 500e3 * sqrt(low + above * 8e3 / 512e3) * 1e6
+echo "dac_noise: in band $&band_uv uV, 10 Hz to 8 kHz $&low_uv uV, folded $&folded_uv uV"
+echo "dac_band_uv = $&band_uv"
+echo "dac_low_uv = $&low_uv"
+echo "dac_folded_uv = $&folded_uv"
 echo "dac_noise_uv = $&dac_noise_uv"
+echo "dac_noise_lf_uv = $&dac_noise_lf_uv"
 echo "idac_ua = $idac_value"
+echo "idac_source_ua = $source_value"
 .endc
 
 .end

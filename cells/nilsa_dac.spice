@@ -1,43 +1,51 @@
 * nilsa_dac complementary current DAC
 .subckt nilsa_dac vdd vss idac vgp vgn bit bitb tm_open
 
-* nmos reference, self-cascoded diode
-XMNRT idac idac nrx vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ cascode half, wide enough to leave XMNRB 0.15 V
-XMNRB nrx idac vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 1:24, gm/Id near 5 for low noise
+* plain reference mirrors
+* The degenerated references are fed through plain mirrors, because a degenerated nmos copy needs
+* 0.5 V at pgr and the degenerated pmos diode leaves only 0.16 to 0.52 V there. At 0.16 V (slow)
+* XMNC1 and XMNC2 give about 6% less than XMND, so the source runs 7% below the sink at slow.
+XMND idac idac vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ plain diode for the bias current, long L for low gm/Id
+XMNC1 pgr idac vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ copy into the pmos reference
+XMNC2 pgr idac vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ second unit, lets the pmos gate line slew at 1 uA
+XMNC3 pgm idac vss vss sg13_lv_nmos w=2u l=16u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ copy into the plain pmos diode
+XMPM pgm pgm vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ plain pmos diode, also biases the filter replicas and the timer
+XMPC1 nref pgm vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy into the nmos reference
+XMPC2 nref pgm vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ second unit, lets the nmos gate line slew at 1 uA
 
-* pmos reference at twice Idac
-* Two units in each leg of the pmos reference let the pmos gate line slew at 1 uA after power-up.
-XMNMT pgr idac nmx vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of XMNRT
-XMNMB nmx idac vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ copy of XMNRB
-XMNM2T pgr idac nm2x vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ second unit
-XMNM2B nm2x idac vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ second unit
-XMPRT pgr pgr prx vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ cascode half
-XMPRB prx pgr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 1:8, gm/Id near 5, fits 0.54 V of headroom at 1.08 V
-XMPR2T pgr pgr pr2x vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ second unit
-XMPR2B pr2x pgr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ second unit
+* degenerated references
+XMNR1 nref nref nr1 vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMNS
+XRNR1 nr1 vss vss rppd w=0.5u l=1580u b=0 $ copy of XRNS
+XMNR2 nref nref nr2 vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMNS
+XRNR2 nr2 vss vss rppd w=0.5u l=1580u b=0 $ copy of XRNS
+XMPR1 pgr pgr pr1 vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ copy of XMPS
+XRPR1 vdd pr1 vss rppd w=0.5u l=1580u b=0 $ copy of XRPS
+XMPR2 pgr pgr pr2 vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ copy of XMPS
+XRPR2 vdd pr2 vss rppd w=0.5u l=1580u b=0 $ copy of XRPS
 
 * gate filter resistors
-* Weak-inversion nmos resistors biased by replicas give 55 to 90 Mohm at every corner. A larger
-* value would let the gate leakage of the output devices (0.1 to 0.3 nA at 105 C) shift the current.
-XMRN idac nb ng vss sg13_lv_nmos w=0.5u l=32u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 1:64 of the replica conductance
-XMRNR nb nb idac vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ replica, source at the line it filters
-XMRNI nb pgr vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ about 15 nA replica bias
+* Weak-inversion nmos resistors biased by replicas give 165 to 380 Mohm at every corner. A larger value
+* would let gate and junction leakage on ng and pg shift the current, which at fast already moves pg
+* 10 mV from pgr and the source current by 2%.
+XMRN nref nb ng vss sg13_lv_nmos w=0.5u l=32u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 1:64 of the replica conductance
+XMRNR nb nb nref vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ replica, source at the line it filters
+XMRNI nb pgm vdd vdd sg13_lv_pmos w=0.15u l=120u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ about 3 nA replica bias
 XMRP pgr pb pg vss sg13_lv_nmos w=0.5u l=32u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ nmos as well, since a pmos replica runs out of room at slow
 XMRPR pb pb pgr vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ replica
-XMRPI pb pgr vdd vdd sg13_lv_pmos w=0.15u l=60u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ about 15 nA replica bias
+XMRPI pb pgm vdd vdd sg13_lv_pmos w=0.15u l=120u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ about 3 nA replica bias
 
 * gate filter capacitors
-XCN ng vss cap_cmim w=63u l=63u $ 6 pF, pole 300 to 550 Hz with XMRN
-XCP vdd pg cap_cmim w=63u l=63u $ 6 pF to vdd, so the source holds its Vsg
+XCN ng vss cap_cmim w=77u l=77u $ 9 pF, pole 45 to 110 Hz with XMRN
+XCP vdd pg cap_cmim w=77u l=77u $ 9 pF to vdd, so the source holds its Vsg
 
 * fast start
 * The timer outlasts a 100 us supply ramp, because an error left on a gate line at release decays
 * only with the filter time constant of several hundred us.
-XTNN idac fast ng vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate across XMRN
-XTNP idac fastb ng vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate across XMRN
-XTPN pgr fast pg vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate across XMRP
-XTPP pgr fastb pg vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ transmission gate across XMRP
-XMTC timer pgr vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ about 10 nA, trips 150 to 280 us after start-up
+XTNN nref fast ng vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRN, small junctions against leakage into ng
+XTNP nref fastb ng vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRN
+XTPN pgr fast pg vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRP
+XTPP pgr fastb pg vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRP
+XMTC timer pgm vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ 1:64 of XMPM in W/L, trips 180 to 240 us after start-up at slow
 XCT timer vss cap_cmim w=45u l=45u $ 3 pF timer
 XI1P fast timer vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long L limits current while the timer crosses
 XI1N fast timer vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long L limits current while the timer crosses
@@ -45,10 +53,14 @@ XI2P fastb fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=
 XI2N fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
 
 * sink and source
-XMNST ns ng nsx vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of XMNRT
-XMNSB nsx ng vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ copy of XMNRB
-XMPST ps pg psx vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ copy of XMPRT
-XMPSB psx pg vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of XMPRB, half the reference current
+* Each output device sits on an rppd resistor that drops 0.39 to 0.44 V at Idac. Its 4kT/R sets the
+* floor of the DAC noise, and its gm*R of about 9 suppresses the flicker and channel noise of the
+* transistor and the gate-line noise. A larger R takes the transistor out of saturation at slow,
+* where it keeps only 25 to 30 mV above Vdsat.
+XMNS ns ng nss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ weak inversion, Vdsat near 0.1 V, 16 um2 against flicker
+XRNS nss vss vss rppd w=0.5u l=1580u b=0 $ 0.81 Mohm, largest R that fits at slow
+XMPS ps pg pss vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ weak inversion, longer L raised its channel noise more than it lowered the resistor's
+XRPS vdd pss vss rppd w=0.5u l=1580u b=0 $ matched to XRNS
 
 * steering logic
 XL1P tmb tm_open vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
@@ -67,13 +79,13 @@ XL5P enn ennb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.
 XL5N enn ennb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
 
 * steering switches
-* An on switch is in triode, with a Vds of 3 to 38 mV against a Vdsat of 0.11 to 0.38 V at the
+* An on switch is in triode, with a Vds of 3 to 22 mV against a Vdsat of 0.11 to 0.38 V at the
 * operating point at tt, slow and fast. It adds only its on-resistance, and the output resistance
-* (30 to 330 Mohm) is that of the self-cascoded sink and source.
+* (23 to 29 Mohm sink, 76 to 115 Mohm source) is that of the degenerated sink and source.
 XSNP vgp enp ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit high: sink from vgp
 XSNN vgn enn ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit low: sink from vgn
 XSND vdd tm_open ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ trim mode: sink from vdd
-XSPN vgn enpb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit high: source into vgn
+XSPN vgn enpb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit high: source into vgn; as narrow as the sink switches, since 4 um switches cost 4 to 8 dB at fast
 XSPP vgp ennb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit low: source into vgp
 XSPD vss tmb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ trim mode: source into vss
 
@@ -82,12 +94,13 @@ XSPD vss tmb ps vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.
 * a cascode, carry 20 fF. With 1 to 3 fF the switch-gate edges stalled long transients with
 * timestep-too-small errors.
 Cw_idac idac vss 10f
-Cw_nrx nrx vss 10f
-Cw_nmx nmx vss 10f
-Cw_nm2x nm2x vss 10f
+Cw_pgm pgm vss 10f
+Cw_nref nref vss 10f
+Cw_nr1 nr1 vss 10f
+Cw_nr2 nr2 vss 10f
 Cw_pgr pgr vss 10f
-Cw_prx prx vss 10f
-Cw_pr2x pr2x vss 10f
+Cw_pr1 pr1 vss 10f
+Cw_pr2 pr2 vss 10f
 Cw_nb nb vss 10f
 Cw_pb pb vss 10f
 Cw_ng ng vss 10f
@@ -96,9 +109,9 @@ Cw_fast fast vss 10f
 Cw_fastb fastb vss 10f
 Cw_timer timer vss 10f
 Cw_ns ns vss 20f
-Cw_nsx nsx vss 10f
+Cw_nss nss vss 10f
 Cw_ps ps vss 20f
-Cw_psx psx vss 10f
+Cw_pss pss vss 10f
 Cw_tmb tmb vss 10f
 Cw_enpb enpb vss 10f
 Cw_enp enp vss 10f

@@ -7,7 +7,8 @@ design now does, and the last column names the bench or run that shows it. Rows 
 that review. Rows R1 and R2 come from a second reading of the plan and the specification, in which
 nothing was simulated; each was then checked with the shortest run that could show it. Rows G1 to
 G9 come from a review of the first circuit, read netlist by netlist and run on a clean clone. Rows
-H1 to H8 come from the corner tests of the plan's review and from drawing the core.
+H1 to H8 come from the corner tests of the plan's review and from drawing the core. Rows I1 to I4
+come from building the model and the sequencer's bench and flow.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
      - serious
      - Idac is the sum of a PTAT and a CTAT current, both set by rppd like Rin, zero-TC at 27 C.
        Every bench drives 0.25 V peak, whatever the corner.
-     - ``fullscale`` prints ``full_scale_v`` from DC records at +-0.25 V; row ``full_scale``
+     - ``agreement`` prints ``full_scale_v`` from DC records at +-0.25 V; row ``full_scale``
        (0.465 to 0.535 V, see R1). ``make overload`` runs a 0.45 V peak at slow and prints the
        recovery (doc/notes/overload-recovery.md).
    * - F2
@@ -32,14 +33,15 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
        39 uV ideal and 42 to 48 uV with the passive pole, so the stretch row fails on quantisation.
      - serious
      - Noise budget corrected. The passive pole sits near 2.5 kHz at typical.
-     - ``model_sndr`` is to print the noiseless SQNR at each corner; the model is not built yet.
+     - ``model_sndr`` prints the noiseless ``sqnr_db`` beside ``sndr_db`` at each corner.
    * - F3
      - Both DAC halves mirror one bias core. Its wideband noise multiplies the +-1 bitstream and folds
        into the band at full size, 21 to 45 uV against 12 uV budgeted.
      - serious
      - Both DAC gate lines are filtered below 1 kHz, with a fast-start path for power-up.
      - ``dac_noise`` (``make review``) prints the DAC noise referred to the input at each corner,
-       an estimate from .noise. It is 53 to 62 uV, over the 12 uV budget, and listed as open.
+       an estimate from .noise (see G8). ``model_sndr`` applies it to the model as a multiplicative
+       term, white and flicker.
    * - F4
      - With Ra in rhigh the passive pole spread from 0.57 to 1.6 of typical, reaching 7 kHz at fast,
        and the comparator saw only 1.7 mV per quantiser unit at slow.
@@ -97,7 +99,8 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
        nothing judges the gain error.
      - serious
      - Full scale is judged on the transistors, from the densities of the two DC runs.
-     - Row ``full_scale`` on ``conversion`` at every corner.
+     - Row ``full_scale`` on ``agreement`` at every corner, and row ``model_full_scale`` on the
+       model's own full scale in ``model_sndr``.
    * - R2
      - The DAC gate lines settle behind a filter of at least 159 us. If the fast-start path fails or
        releases early, the bias core still settles in time and the start-up row passes, while full
@@ -113,7 +116,7 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
      - serious
      - The records run in segments of 64 clocks restarted from node voltages. A segment that stops
        goes on from its last whole clock with gear for 4 clocks, then returns to trap.
-     - ``conversion_long``, ``conversion`` and ``fullscale`` at every corner print the segments and
+     - ``conversion_long``, ``conversion`` and ``agreement`` at every corner print the segments and
        reruns; rows ``restart_bits`` and ``restart_deviation`` on ``restart``.
    * - G2
      - The whole modulator costs 0.9 to 1.5 s of CPU a clock, so a 4224-clock record took 60 to 100
@@ -164,8 +167,12 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
    * - G8
      - ``dac_noise`` was 53 to 62 uV in band against 12 uV budgeted, which caps SNDR near 67 dB.
      - serious
-     - Not fixed yet: larger source and sink devices against flicker noise, with the model.
-     - ``dac_noise`` (``make review``); listed in ``signoff/pending``.
+     - Each sink and source device sits on 0.81 Mohm of rppd, so its flicker and channel noise are
+       suppressed by gm R of about 9. The figure fell to 20.3, 17.2 and 24.7 uV at tt, slow and fast.
+       The floor is 4kT/R within vdd/2 of headroom, so 20 uV is missed at tt and fast
+       (doc/notes/dac-flicker-noise.md).
+     - ``dac_noise`` (``make review``), which also prints ``dac_noise_lf_uv`` from 10 Hz;
+       ``model_sndr``; listed in ``signoff/pending`` with three attempts.
    * - G9
      - Two comments claimed what does not hold: the DAC's steering switches as cascodes, and the
        trim's RC deck drawing the same mismatch as the trim deck.
@@ -233,6 +240,34 @@ H1 to H8 come from the corner tests of the plan's review and from drawing the co
        without the comparator's integration capacitors or the wider switch PMOS), and balancing
        the core's p/n wiring gave 66.6 dB with added capacitors and 64.1 dB with mirrored routing.
      - serious
-     - Not found yet. The row is met by 0.2 dB on the extracted core, and the routing that
-       balanced the p/n wiring was not taken.
+     - The width of the DAC's steering switches moves the fast record from 62.1 to 70.3 dB, most
+       likely through the charge they inject into the virtual grounds at each edge. Every steering
+       switch is now 2/1 (doc/notes/dac-switch-width.md).
      - ``conversion`` at fast; listed in the open items of the README.
+   * - I1
+     - The DAC's flicker noise below 1 kHz makes the static .noise figure from 10 Hz 86 to 142 uV,
+       which as an additive input noise would hold the model's SNDR near 63 dB. The DAC noise
+       multiplies the bitstream, so its low-frequency part acts as a gain error on the signal.
+     - serious
+     - The model splits the DAC noise into a white part held for a clock and a K/f part, built as
+       nine first-order processes, both applied to the DAC current as a multiplicative term.
+     - ``model_sndr`` prints ``dac_band_uv``, ``dac_low_uv`` and ``dac_folded_uv`` with the SNDR.
+   * - I2
+     - The model's trim counts are 106 and 106 at the nominal RC against 102 and 102 on the
+       transistors, so a trim run around the model lands about 4% high.
+     - minor
+     - About 1.2 counts are the model amplifier's finite gain-bandwidth. The sequencer's bench
+       checks each count against the model's own ideal count and the trimmed RC against 15%.
+     - ``seq_bench``, nine RC values over -25 to +25%.
+   * - I3
+     - The model's state went NaN for good when a control pin was unknown at a step.
+     - minor
+     - The model holds its state while cap or a ``tm_*`` pin is unknown.
+     - A 64-clock run of ``benches/model_tb.sv`` with the code unknown for the first 1 us, run by
+       hand, converted normally after it.
+   * - I4
+     - The hold slack of the routed sequencer at fast is 0.12 ns, just above the 0.1 ns margin
+       that the flow repairs to.
+     - minor
+     - None needed: the row asks for no negative slack with a 5% derate.
+     - ``seq_flow`` prints ``hold_slack_fast_ns``.

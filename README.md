@@ -58,7 +58,7 @@ Magic's netlist holds every finger and resistor segment as a device of its own, 
 
 ## Using it
 
-You need the machine's EDA tools (ngspice 45, Verilator, Python 3 with numpy) and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the machine. It simulates every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy) and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off tool installed on the machine. It simulates every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Each of these commands does its own set-up on a fresh machine:
 
@@ -72,6 +72,10 @@ Each of these commands does its own set-up on a fresh machine:
 | `make crossings` | runs each block's bench at the corner crossings that the specification allows (`benches/crossings.toml`) |
 | `make layout` | draws nilsa_amp, nilsa_intrc and nilsa_comp, extracts them and reduces the netlists for the transients |
 | `make images` | writes the layout pictures in `doc/images/` |
+| `make seqbench` | runs the sequencer's self-checking Icarus bench and reset test around the model |
+| `make flow` | runs the sequencer through the stock OpenROAD flow for sg13g2_stdcell and prints its violations and its setup and hold slack |
+| `make sweeps` | runs the model's SNDR against input level (-80 to 0 dBFS) and input frequency at typical |
+| `make plots` | draws the datasheet's plots in `doc/images/` from the sweeps and from the last whole `signoff run` (installs matplotlib) |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`, each bench's run time and the CPU time of the whole run. `make test` draws the core first and runs `signoff run` on `signoff/nilsa_amp.toml`, `signoff/nilsa_intrc.toml` and `signoff/nilsa_comp.toml` (DRC, LVS and one row of each drawn cell alone) before `signoff/nilsa.toml`.
 
@@ -82,8 +86,10 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`, each be
 | `cells/` | one leaf subcircuit a file, and the levels `nilsa_int` and `nilsa_mod` |
 | `benches/` | ngspice decks, the trim and conversion command benches and their shared ngspice helpers |
 | `rtl/` | the trim sequencer and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model of the modulator |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `layout/` | the KLayout script that draws the core, the netlist reduction and the picture script |
 | `measure/` | SNDR, full scale and trim-code measurement code |
 | `signoff/` | the sign-off configurations of the modulator and of each drawn cell, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs and the planted faults |
-| `doc/` | the design review table, notes on design failures and the layout pictures |
+| `doc/` | the datasheet, the design review table, notes on design failures, the plots and layout pictures and their generator |

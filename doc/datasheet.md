@@ -1,0 +1,147 @@
+# Nilsa delta-sigma modulator
+
+Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator IP for IHP SG13G2. It converts a differential input in an 8 kHz band at a 1.024 MHz clock (OSR 64) into a bitstream, from a 1.08 to 1.32 V supply over -40 to 105 C, for the front end of an industrial sensor-transmitter chip. The loop filter is one active-RC integrator followed by a passive RC pole-zero section, so a single two-stage amplifier does the work of two integrators. A complementary NRZ current DAC closes the loop, and its full scale of 0.5 V differential peak is set by the DAC current times an input resistor of the same rppd type, so it holds at every corner. A production trim measures the integrator's RC product once and sets a 3-bit capacitor code.
+
+```
+ inp/inn --Rin--+--[amplifier]--+--Ra--+--[comparator]--[D-latch]--+--> bit
+                |  Rz + C(code)  |      |   Rb + Cp   clk   /clk    |
+                +<---------------+      +---                        |
+                +<------------------------[DAC]<--------------------+
+```
+
+The comparator samples on the rising clock edge and its SR latch holds the decision. The D-latch is transparent while the clock is low, so the DAC switches on the falling edge, half a period later. Rz in series with the capacitor array and Rb in series with Cp place the two zeros that absorb this delay.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | differential input, common mode vdd/2 within 0.1 V, 1 kohm source per side in every testbench |
+| clk | in | 1.024 MHz, 45 to 55% duty |
+| bit | out | bitstream, 1 when the input is positive; changes on the falling clk edge |
+| cap2, cap1, cap0 | in | capacitor code, static; 010 is nominal |
+| tm_open | in | trim mode: DAC current leaves the virtual grounds, loop open |
+| tm_bypass | in | trim mode: passive section bypassed |
+| tm_reset | in | trim mode: Rrst closed across the integrator |
+| tm_ref | in | trim mode: the reference ladder is on |
+| tm_big_pos, tm_big_neg, tm_small_pos, tm_small_neg | in | trim mode: one-hot selects that feed Rin from the big or small ladder tap, either polarity |
+
+The trim sequencer `nilsa_trimseq` (`rtl/nilsa_trimseq.sv`) drives the `tm_*` pins and the code during the trim.
+
+| sequencer port | direction | function |
+|---|---|---|
+| clk, rst_n | in | modulator clock, asynchronous active-low reset |
+| start | in | a rising edge starts one trim |
+| cmp | in | the modulator's bit |
+| tm_open ... tm_small_neg | out | to the modulator's trim pins |
+| code[2:0] | out | 010 during the trim, then the selected code |
+| count_pos[7:0], count_neg[7:0] | out | clocks counted on each ramp |
+| done, error | out | trim finished; a count reached 255 with no trip |
+
+## Operation
+
+Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 150 to 280 us after power-up. Start converting after that release.
+
+A 0.45 V peak input at slow, 86% of the full scale there, did not lock the loop, and the integrator swing stayed within 10% of its peak at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md).
+
+## Trim procedure
+
+The trim runs once in production test, at the clock rate, and takes under 700 clocks.
+
+1. Leave inp and inn at high impedance. The trim feeds Rin from the on-chip ladder through the input pins' own switches, so an external source would load the taps.
+2. Reset the sequencer, then raise start.
+3. The sequencer opens the loop (tm_open), bypasses the passive section (tm_bypass) and turns the ladder on (tm_ref). With tm_reset high and the big negative tap applied for 32 clocks, the integrator settles at -Vbig. It then releases tm_reset and applies the small positive tap, so the integrator ramps at Vs/(Rin C) until the comparator trips, after about 35 Rrst C/T clocks (count_pos).
+4. The second ramp has both signs swapped (count_neg), so the comparator offset cancels in S = count_pos + count_neg.
+5. The code is the k in 0 to 7 that minimises |(3 + k) S - 5 S_nom|, with S_nom = 204, the lower k on a tie. done rises with the code on its pins, and every `tm_*` pin returns low.
+6. Store the code and drive it as a static pin from then on. If error is set, a ramp did not trip within 255 clocks and the part fails the test.
+
+Offset is quoted before trim. The trim corrects only the RC product.
+
+## Results
+
+Each figure names the run that made it, and whether it comes from the model, the schematic or the extracted layout. nilsa_amp, nilsa_intrc and nilsa_comp are simulated from their extracted layouts (capacitance only), and the other blocks from their schematics, so a whole-modulator figure is marked "extracted core". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 105 C, best-case passives).
+
+RESULTS_TABLE
+
+The noise of the clocked loop is an estimate from .noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so `model_sndr` takes the input-referred noise of the amplifier, the resistors and the passive section, the DAC current noise and the comparator's input noise from .noise runs of the blocks and applies each to the model as seeded noise of the same power in the band. The transistor SNDR figures are noiseless.
+
+## Model
+
+`model/nilsa_model.sv` is a real-number SystemVerilog model of the modulator with the same pins (`bitstream` in place of `bit`, a keyword in SystemVerilog, and `cap[2:0]` for the code). It advances the loop at T/64 and at every clock edge, always over the time since its last update, so the DAC and the comparator act exactly at the edges. Drive cap and every `tm_*` pin to known levels: the model holds its state while one of them is unknown.
+
+| part | equations |
+|---|---|
+| summing node | (u - e)/Rin - FS b (1 + eps)/Rin = (e + x - vc)/Rz, plus (e + x)/Rrst in trim reset |
+| amplifier | dx/dt = 2 pi GBW/A0 (A0 e - x), settled exactly over each step, output clipped at 1 V |
+| array | C(code) dvc/dt = (e + x - vc)/Rz, C(code) = (3 + code) Cu |
+| passive section | dh/dt = (x - h)/tau_p, comparator input w = h + (tau_z/tau_p)(x - h), or w = x in bypass |
+| comparator | decision = w + offset + n_c > 0 on the rising edge, valid after its delay |
+| D-latch | b follows the decision while clk is low |
+| DAC noise | eps = white part held for a clock plus flicker, a sum of nine first-order processes (1 Hz to 10 kHz) that adds up to K/f |
+| trim input | u = tap voltage times 2 Rin/(2 Rin + 11.15 kohm) when tm_ref is high |
+
+Here u is the differential input plus its white noise, e the virtual-ground error, x the integrator output, vc the array voltage and b the bit as +1 or -1. The benches `model_sndr` and `agreement` size every parameter from block runs at their own corner.
+
+| parameter | from |
+|---|---|
+| R_IN, R_Z | operating point of the drawn rppd sizes |
+| C_UNIT | AC of the integrator's RC at code 010 (extracted core) |
+| GAIN | `amp_ac` DC gain |
+| UNITY_HZ | `loop_stb` crossover times (Rin + Rz)/Rin |
+| TAU_POLE, TAU_ZERO | `passive_ac` pole and zero with the comparator load |
+| COMP_NOISE, COMP_DELAY_NS | `passive_ac` comparator noise, `comparator` resolve time |
+| FULL_SCALE | Rin times the sink plus source current of `dac_noise` |
+| DAC_NOISE, DAC_FLICKER | `dac_noise` .noise split into W + K/f |
+| INPUT_NOISE | .noise of the integrator and passive section, input-referred, from 46.875 Hz (bin 3 of 65536 clocks, the lowest bin that the SNDR counts) to 8 kHz |
+
+COMP_OFFSET is zero, because the nominal runs carry no mismatch. `benches/model_tb.sv` is the model's testbench, which `make sweeps` uses for the sweeps below.
+
+## Sequencer
+
+The sequencer is checked around the model by `benches/seq_tb.sv` (`make seqbench`) and goes through the stock OpenROAD flow for sg13g2_stdcell by `flow/seq_flow.sh` (`make flow`).
+
+| check | figure | limit |
+|---|---|---|
+| self-checking bench: nine RC values over -25 to +25%, stuck comparator at 0 and 1, fifteen scripted sums, failed checks | 0 | 0 |
+| reset test: unknown output bits after reset | 0 | 0 |
+| routing, antenna, slew, capacitance and fanout violations | 0 | 0 |
+| worst setup slack, slow_1p08V_125C, 5% derate | 465.8 ns | at least 0 |
+| worst hold slack, fast_1p32V_m40C, 5% derate | 0.116 ns | at least 0 |
+
+The routed sequencer has 450 cells on a 158 by 158 um die. The bench checks each phase's `tm_*` outputs, each count against the model's own ideal count within -0.5 to +1.5 counts, the code against the trim rule applied to the sequencer's own counts, and the trimmed RC against 15%. A planted slip in the RTL, the code select adding count_pos to the wrong register, is caught with 18 failed checks (`tests/faults/seq_sum_stale_count.patch`).
+
+## Plots
+
+Each plot is drawn by `doc/plot_datasheet.py` (`make plots`), which names its source run in the corner of the picture.
+
+![Output spectrum of the model at tt](images/spectrum_model.png)
+
+The model's output spectrum at -6 dBFS and tt, 65536 clocks with its noise (model, `make sweeps`).
+
+![Output spectrum of the transistors at tt](images/spectrum_transistors.png)
+
+The bitstream spectrum of the long transistor record at tt, 2560 clocks (extracted core, noiseless, `conversion_long` of the CI run).
+
+![SNDR against input level](images/sndr_level.png)
+
+SNDR against input level at 953 Hz, from the model at tt with its noise (model, `make sweeps`). The peak lies near -3 dBFS, and at 0 dBFS the SNDR falls to about 43 dB.
+
+![SNDR against input frequency](images/sndr_frequency.png)
+
+SNDR of a -6 dBFS sine against its frequency across the band (model, `make sweeps`).
+
+![Full scale and RC over corners](images/corners.png)
+
+Full scale from the DC densities of the transistors, and the integrator's RC error at code 010 and after the trim, at each corner (extracted core, CI run).
+
+![Layout of nilsa_intrc](images/layout_nilsa_intrc.png)
+
+The drawn integrator network: the common-centroid MIM array with its dummy ring, and the Rin, Rrst and Rz pairs as interleaved rppd segments (`make images`). `images/layout_nilsa_amp.png` and `images/layout_nilsa_comp.png` show the amplifier and the comparator.
+
+## Limitations
+
+- The DAC noise is 20.3, 17.2 and 24.7 uV in band at tt, slow and fast (schematic, .noise estimate), over the 20 uV aimed at, and 86 to 142 uV from 10 Hz, where its flicker noise acts on the signal as a gain error. Its floor is the 4kT/R of the sink and source degeneration within vdd/2 of headroom (doc/notes/dac-flicker-noise.md).
+- The stretch SNDR of 72 dB is not reached. Ideal second-order quantisation at OSR 64 already leaves 39 uV against the 44 uV that 72 dB allows.
+- The model's noiseless SQNR lies above the transistor records, most at fast, because it holds no charge injection of the DAC switches and no distortion of the amplifier (doc/notes/dac-switch-width.md).
+- The trim's reset loop has a second DC state at slow, with both amplifier outputs at vss, that no start-up run has checked yet.
+- At ss with fast passives, the integrator and CMFB loop margins could not be measured, because those runs find no operating point (doc/notes/corner-crossings.md).
