@@ -106,7 +106,7 @@ def main(argv=None):
 
     # Full scale and RC over corners, and the transistor spectrum, from a whole signoff run
     if args.run:
-        source = f"signoff run ({args.run})"
+        source = "a whole signoff run of signoff/nilsa.toml"
         scale = [bench_figures(args.run, "agreement", corner)["full_scale_v"] for corner in CORNERS]
         untrimmed = [bench_figures(args.run, "conversion", corner)["rc010_us"] for corner in CORNERS]
         trimmed = [bench_figures(args.run, "trim", corner)["rc_error_pct"] for corner in CORNERS]
@@ -130,14 +130,15 @@ def main(argv=None):
         bits_file = args.run / "spec" / "conversion_long" / "tt" / "bits_sine.txt"
         if bits_file.is_file():
             from nilsa_measure.bitstream import read_wrdata, sample_bits
+            from nilsa_measure.conversion import read_run_info
 
             time, value = read_wrdata(bits_file)
             info = printed(args.run / "spec" / "conversion_long" / "tt" / "command.log")
-            skip, clocks = 64, 2560
-            vdd = 1.2
-            bits = sample_bits(time, value, (0.75 + skip) * PERIOD, PERIOD, clocks, vdd / 2, swing=vdd)
+            record = read_run_info(bits_file.with_name("run_info.txt"))
+            skip, clocks, vdd = int(record["skip"]), int(record["clocks"]), record["vdd"]
+            bits = sample_bits(time, value, record["t0"] + skip * PERIOD, PERIOD, clocks, vdd / 2, swing=vdd)
             spectrum(bits, args.out / "spectrum_transistors.png",
-                     f"Output spectrum, -6 dBFS, extracted core at tt, {clocks} clocks "
+                     f"Spectrum, -6 dBFS, extracted core, tt, {clocks} clocks "
                      f"({info.get('sndr_db', float('nan')):.1f} dB)", source)
     return 0
 

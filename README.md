@@ -19,28 +19,34 @@ Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
+| SNDR at -6 dBFS, model with noise from .noise | at least 66 dB | 66.2 dB | fast | met (model); 68.0 dB at tt, 68.3 dB at slow |
+| SNDR, stretch (printed only) | at least 72 dB | 66.2 dB | fast | missed (model) |
+| model against transistors, density at 0 and +-0.25 V | at most 2% FS | 0.78% FS | fast | met (model and extracted core) |
 | amplifier DC gain with its load | at least 60 dB | 70.6 dB | fast | met (extracted) |
-| integrator loop phase margin | at least 55 deg | 65.9 deg | fast | met (extracted) |
+| integrator loop phase margin | at least 55 deg | 65.8 deg | fast | met (extracted) |
 | loop margin with 0.5 pF more on each virtual ground (project row) | at least 45 deg | 60.5 deg | fast | met (extracted) |
 | CMFB loop phase margin | at least 55 deg | 63.3 deg | slow | met (extracted) |
 | comparator, 1 mV resolved after an opposite decision | at most 100 ns | 3.6 ns | slow | met (extracted) |
 | comparator input noise, .noise estimate (project row) | at most 0.3 mV | 0.20 mV | slow | met (extracted) |
-| supply current, running | at most 50 uA | 33.2 uA | tt | met (extracted core) |
-| bias and DAC start-up, 90% | at most 20 us | 14.9 us | slow | met (schematic) |
-| SNDR, long record (2560 clocks) | at least 66 dB | 68.7 dB | tt | met (extracted core) |
-| SNDR, sine record (2048 clocks) | at least 66 dB | 66.2 dB | fast | met (extracted core); 69.6 dB at tt, 71.5 dB at slow |
+| supply current, running | at most 50 uA | 34.7 uA | tt | met (extracted core) |
+| bias and DAC start-up, 90% | at most 20 us | 17.3 us | slow | met (schematic) |
+| SNDR, long record (2560 clocks) | at least 66 dB | 70.4 dB | tt | met (extracted core) |
+| SNDR, sine record (2048 clocks) | at least 66 dB | 66.6 dB | tt | met (extracted core); 71.5 dB at slow, 70.3 dB at fast |
 | RC error after trim | at most 15% | 2.5% | slow | met (extracted core) |
 | RC error after trim, 5 mismatch samples | at most 15% | 1.35% | tt | met (extracted core) |
-| full scale (project row) | 0.465 to 0.535 V | 0.525 V | slow | met (extracted core); 0.500 V at tt, 0.508 V at fast |
+| full scale (project row) | 0.465 to 0.535 V | 0.533 V | fast | met (extracted core); 0.508 V at tt, 0.500 V at slow |
+| full scale of the model (project row) | 0.465 to 0.535 V | 0.528 V | fast | met (model) |
 | amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.3 dB | fast | met (extracted) |
 | trim ladder Vbig/Vs error against 35 (project row) | at most 0.3% | 0.021% | slow | met (schematic) |
-| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 16.1 uV | tt | met (extracted core) |
-| SNDR from the model, and model agreement | at least 66 dB, at most 2% FS | none | | open: the model is not built |
-| sequencer bench, reset test and flow | | none | | open: not built |
+| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 26.9 uV | tt | met (extracted core) |
+| sequencer bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | met (Icarus, around the model) |
+| sequencer flow: violations, setup slack at slow, hold slack at fast, 5% derate | 0, at least 0, at least 0 | 0, 465.8 ns, 0.116 ns | | met (OpenROAD, sg13g2_stdcell) |
 
-Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.23, 0.23 and 0.26 V per side. The sine record at fast meets its row by only 0.2 dB, limited by a second harmonic near -67 dBc whose cause is not found yet (row H8 of doc/design_review.rst). `signoff/pending` lists every open row with its reason, and `doc/notes/` keeps each design failure met so far.
+The four planted faults are caught: a grounded start-up kick (`bias_startup`), a DAC reference fed at 1.5 times its current (`model_full_scale`), an array unit on the wrong code bit in the layout (LVS of `nilsa_intrc`) and a slip in the sequencer's code select (`seq_bench`). The datasheet, `doc/datasheet.md`, gives every figure with its run and the model's equations.
 
-The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.72 to 0.75 s of CPU. The last clean-clone CI run took 1959 s on 8 cores, and its processes used 186 minutes of CPU. The longest bench, `conversion_long`, took 1905 s of that.
+Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.22, 0.23 and 0.27 V per side. The short records are fragile: the width of the DAC's steering switches alone moved the sine record at fast from 62.1 to 70.3 dB (doc/notes/dac-switch-width.md), and the sine record at tt now meets its row by 0.6 dB, the full scale at fast by 0.3%. The DAC noise is 20.3, 17.2 and 24.7 uV at tt, slow and fast (schematic, .noise estimate), over the 20 uV aimed at. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far.
+
+The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.85 to 0.90 s of CPU with the whole machine loaded. The last clean-clone CI run took 2498 s on 8 cores, within the 45 minutes, and its processes used 254 minutes of CPU, over the 4 hours that the plan allows. The longest bench, `conversion_long`, took 2312 s, and the new `agreement` bench (three 288-clock transistor records at each corner) about 810 s at each corner.
 
 ## Layout
 

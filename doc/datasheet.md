@@ -40,9 +40,9 @@ The trim sequencer `nilsa_trimseq` (`rtl/nilsa_trimseq.sv`) drives the `tm_*` pi
 
 ## Operation
 
-Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 150 to 280 us after power-up. Start converting after that release.
+Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 180 to 240 us after power-up at slow (schematic, `startup` runs of the DAC cell). Start converting after that release.
 
-A 0.45 V peak input at slow, 86% of the full scale there, did not lock the loop, and the integrator swing stayed within 10% of its peak at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md).
+A 0.45 V peak input at slow did not lock the loop, and the integrator swing stayed within 10% of its peak at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md). That run and the clock-duty runs of doc/notes/clock-duty.md were made with the previous DAC cell, whose full scale at slow was 0.525 V, and have not been repeated with the present one.
 
 ## Trim procedure
 
@@ -61,7 +61,39 @@ Offset is quoted before trim. The trim corrects only the RC product.
 
 Each figure names the run that made it, and whether it comes from the model, the schematic or the extracted layout. nilsa_amp, nilsa_intrc and nilsa_comp are simulated from their extracted layouts (capacitance only), and the other blocks from their schematics, so a whole-modulator figure is marked "extracted core". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 105 C, best-case passives).
 
-RESULTS_TABLE
+Every figure below comes from one clean-clone CI run of `signoff run signoff/nilsa.toml` (2498 s on 8 cores), unless the row names another run.
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS in 8 kHz, with noise | at least 66 dB | 68.0 | 68.3 | 66.2 | model, `model_sndr`, 65536 clocks, noise an estimate from .noise |
+| SQNR at -6 dBFS, noiseless | | 69.9 | 70.2 | 68.4 | model, `model_sndr` |
+| SNDR, long record, 2560 clocks | at least 66 dB | 70.4 | | | extracted core, `conversion_long`, noiseless |
+| SNDR, sine record, 2048 clocks | at least 66 dB | 66.6 | 71.5 | 70.3 | extracted core, `conversion`, noiseless |
+| full scale, differential peak | 0.465 to 0.535 V | 0.508 | 0.500 | 0.533 | extracted core, `agreement` |
+| full scale of the model | 0.465 to 0.535 V | 0.505 | 0.499 | 0.528 | model, `model_sndr` |
+| density error, model against transistors, at 0 and +-0.25 V | at most 2% FS | 0.0 | 0.0 | 0.78 | model and extracted core, `agreement`, 256 clocks |
+| offset before trim | | 0.0 mV | 0.0 mV | 0.0 mV | extracted core, `agreement`, nominal devices, within one bit in 256 |
+| amplifier DC gain with its load | at least 60 dB | 72.8 | 73.7 | 70.6 | extracted, `amp_ac` |
+| amplifier gain at 0.4 V per side | at least 60 dB | 69.3 | 69.2 | 67.3 | extracted, `amp_swing` |
+| integrator loop phase margin | at least 55 deg | 68.4 | 70.5 | 65.8 | extracted, `loop_stb` |
+| the same with 0.5 pF more on each virtual ground | at least 45 deg | 62.6 | 64.4 | 60.5 | extracted, `loop_stb` |
+| CMFB loop phase margin | at least 55 deg | 66.6 | 63.3 | 72.0 | extracted, `cmfb_stb` |
+| comparator, 1 mV after an opposite 50 mV decision | at most 100 ns | | 3.6 ns | | extracted, `comparator` |
+| comparator input noise | at most 0.3 mV | 0.28 | 0.20 | 0.37 | extracted, `passive_ac` at slow (its row) and `model_sndr`'s run of it at tt and fast, .noise estimate |
+| supply current, running | at most 50 uA | 34.7 uA | | | extracted core, `supply` |
+| bias and DAC current to 90% after a supply ramp | at most 20 us | 13.8 | 17.3 | 10.4 | schematic, `startup` |
+| RC error after trim | at most 15% | 1.30 | 2.54 | 0.37 | extracted core with the sequencer in d_cosim, `trim` |
+| RC error after trim, 5 mismatch samples | at most 15% | 1.28 to 1.35 | | | extracted core, `trim` |
+| RC at code 010 against nominal | | +1.3% | +21.4% | -16.6% | extracted core, `conversion` |
+| trim code | | 010 | 001 | 011 | extracted core, `conversion` and `trim` |
+| trim ladder Vbig/Vs error against 35 | at most 0.3% | 0.002 | 0.021 | 0.014 | schematic, `trimref` |
+| DAC noise, 1 to 8 kHz plus folded part | 20 uV aimed at | 20.3 | 17.2 | 24.7 | schematic, `model_sndr`'s run of `dac_noise`, .noise estimate |
+| DAC noise, 10 Hz to 8 kHz plus folded part | | 105 | 85 | 142 | schematic, the same run |
+| amplifier, resistor and passive noise from 46.9 Hz to 8 kHz | | 26.2 | 25.0 | 28.3 | extracted core, `model_sndr`, .noise estimate, uV |
+| integrator output peak per side, sine record | | 0.23 V | 0.22 V | 0.27 V | extracted core, `conversion` |
+| bits that differ after a restart, deviation | 0, at most 50 uV | 0, 26.9 uV | | | extracted core, `restart` |
+
+The stretch row, 72 dB from the model, is missed at every corner (66.2 dB at fast). The sine record at tt and the full scale at fast meet their rows by only 0.6 dB and 0.3%. A transistor record of 2048 clocks moves by more than 1 dB with small changes of the circuit, as the four DAC variants of doc/notes/dac-switch-width.md show.
 
 The noise of the clocked loop is an estimate from .noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so `model_sndr` takes the input-referred noise of the amplifier, the resistors and the passive section, the DAC current noise and the comparator's input noise from .noise runs of the blocks and applies each to the model as seeded noise of the same power in the band. The transistor SNDR figures are noiseless.
 
@@ -108,7 +140,7 @@ The sequencer is checked around the model by `benches/seq_tb.sv` (`make seqbench
 | worst setup slack, slow_1p08V_125C, 5% derate | 465.8 ns | at least 0 |
 | worst hold slack, fast_1p32V_m40C, 5% derate | 0.116 ns | at least 0 |
 
-The routed sequencer has 450 cells on a 158 by 158 um die. The bench checks each phase's `tm_*` outputs, each count against the model's own ideal count within -0.5 to +1.5 counts, the code against the trim rule applied to the sequencer's own counts, and the trimmed RC against 15%. A planted slip in the RTL, the code select adding count_pos to the wrong register, is caught with 18 failed checks (`tests/faults/seq_sum_stale_count.patch`).
+The figures come from `seq_bench` and `seq_flow` of the same CI run. The routed sequencer has 450 cells on a 158 by 158 um die. The bench checks each phase's `tm_*` outputs, each count against the model's own ideal count within -0.5 to +1.5 counts, the code against the trim rule applied to the sequencer's own counts, and the trimmed RC against 15%. A planted slip in the RTL, the code select adding count_pos to the wrong register, is caught with 18 failed checks (`tests/faults/seq_sum_stale_count.patch`).
 
 ## Plots
 
