@@ -40,7 +40,7 @@ The trim sequencer `nilsa_trimseq` (`rtl/nilsa_trimseq.sv`) drives the `tm_*` pi
 
 ## Operation
 
-Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 180 to 240 us after power-up at slow (schematic, `startup` runs of the DAC cell). Start converting after that release.
+Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 183 to 242 us after a 1 us to 100 us supply ramp at slow (schematic, runs of the DAC cell with `startup`). Start converting after that release.
 
 A 0.45 V peak input at slow did not lock the loop, and the integrator swing stayed within 10% of its peak at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md). That run and the clock-duty runs of doc/notes/clock-duty.md were made with the previous DAC cell, whose full scale at slow was 0.525 V, and have not been repeated with the present one.
 
