@@ -48,7 +48,7 @@ def main(argv=None):
     # The transistor transient is noiseless, so the model runs without its noise sources.
     total = args.skip + args.clocks
     period = conversion.PERIOD
-    densities, cpu, segments = {}, 0.0, 0
+    densities, cpu, reruns = {}, 0.0, 0
     for level in LEVELS:
         name = name_of(level)
         progress(f"transistors at {level:+.3f} V, code {code:03b}, {args.skip} + {args.clocks} clocks")
@@ -56,7 +56,7 @@ def main(argv=None):
         rows = record.simulate(total)
         record.write(folder / f"bits_{name}.txt", rows)
         cpu += record.cpu
-        segments += record.reruns
+        reruns += record.reruns
         transistor_bits = sample_bits(rows[:, 0], rows[:, 1], (0.75 + args.skip) * period, period, args.clocks,
                                       vdd / 2, swing=vdd)
         progress(f"model at {level:+.3f} V")
@@ -76,7 +76,7 @@ def main(argv=None):
     print(f"full_scale_v = {scale:.5f}")
     print(f"model_full_scale_v = {model_scale:.5f}")
     print(f"density_error_pct_fs = {error:.3f}")
-    print(f"segments_rerun = {segments}")
+    print(f"segments_rerun = {reruns}")
     print(f"cpu_s_per_clock = {cpu / (len(LEVELS) * total):.3f}")
     return 0
 

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "measure"))
 
 import modelblocks  # noqa: E402
-import spicerun  # noqa: E402
 from spicerun import BenchError, environment  # noqa: E402
 
 CLOCKS = 65536
@@ -55,9 +54,10 @@ def main(argv=None):
 
     # The noise of the clocked loop is an estimate from .noise of its blocks
     progress("noise of the clocked loop is an estimate from .noise of the blocks (amplifier, resistors, DAC, "
-             "comparator), applied as seeded white noise of the same in-band power")
+             "comparator), applied as seeded noise of the same in-band power, the DAC's flicker part as K/f")
     for name in ("dc_gain_db", "crossover_mhz", "pole_khz", "zero_khz", "comp_noise_mv", "resolve_ns",
-                 "idac_ua", "idac_source_ua", "dac_noise_uv", "dac_noise_lf_uv", "dac_band_uv", "dac_low_uv", "dac_folded_uv", "int_noise_uv", "int_noise_lf_uv", "int_noise_counted_uv", "rc010_us"):
+                 "idac_ua", "idac_source_ua", "dac_noise_uv", "dac_noise_lf_uv", "dac_band_uv", "dac_low_uv",
+                 "dac_folded_uv", "int_noise_uv", "int_noise_lf_uv", "int_noise_counted_uv", "rc010_us"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"code = {code}")
     print(f"model_full_scale_v = {parameters['FULL_SCALE']:.5f}")

@@ -2,7 +2,6 @@
 # Nilsa model sweeps of SNDR against input level and frequency
 
 import argparse
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

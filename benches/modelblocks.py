@@ -1,7 +1,6 @@
 # Block runs that size the real-number model, and the model's Icarus runs
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path

@@ -59,7 +59,6 @@ module nilsa_model #(
 );
 
   localparam real PI = 3.141592653589793;
-  localparam real STEP = PERIOD_NS * 1e-9 / STEPS;
   localparam real AMP_POLE = 2.0 * PI * UNITY_HZ / GAIN;
 
   // White noise held for a clock puts 2 BAND_HZ T of its power in the band
