@@ -5,17 +5,34 @@ COSIM_RTL     := rtl/nilsa_trimseq_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/nilsa_trimseq_cosim.so
 
-.PHONY: setup convert test review overload duty crossings sweeps plots draw layout images cosim seqbench lint flow clean
+.PHONY: setup convert test review overload duty trimwindow crossings sweeps plots draw layout images cosim seqbench lint flow clean
 
 PYTHON ?= python3
+
+DRAWN   := nilsa_amp nilsa_intrc nilsa_comp
+REDUCED := $(DRAWN:%=build/extracted/%.reduced.spice)
 
 # Install the Python packages that the measurement code and its tests import
 setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
 # Run the whole modulator at typical and print its SNDR
-convert: setup cosim
-	signoff sim signoff/nilsa.toml conversion_long --corner tt
+# RECORD=long runs the 2560-clock record of the conversion_long bench in place of the short one.
+# signoff sim prints only the figures at the end, so the bench's own log is followed as it runs.
+RECORD ?= short
+CONVERT_BENCH_short := conversion_short
+CONVERT_BENCH_long  := conversion_long
+CONVERT_ABOUT_short := 16 + 1536 clocks, about 21 minutes. Only 3 noise bins lie in its band, so its SNDR is a coarse estimate.
+CONVERT_ABOUT_long  := 64 + 2560 clocks, about 40 minutes.
+CONVERT_OUT := build/convert/$(RECORD)
+CONVERT_LOG := $(CONVERT_OUT)/spec/$(CONVERT_BENCH_$(RECORD))/tt/command.log
+convert: setup $(REDUCED)
+	@test -n "$(CONVERT_BENCH_$(RECORD))" || { echo "convert: RECORD is short or long, not '$(RECORD)'"; exit 2; }
+	@echo "convert: $(CONVERT_BENCH_$(RECORD)) at tt, $(CONVERT_ABOUT_$(RECORD))"
+	@rm -rf $(CONVERT_OUT) && mkdir -p $(CONVERT_OUT)
+	@signoff sim signoff/nilsa.toml $(CONVERT_BENCH_$(RECORD)) --corner tt --out $(CONVERT_OUT) > $(CONVERT_OUT).txt 2>&1 & \
+	pid=$$!; tail -F -n +1 --pid=$$pid $(CONVERT_LOG) 2>/dev/null; \
+	wait $$pid; status=$$?; cat $(CONVERT_OUT).txt; exit $$status
 
 # Run the measurement tests, then every sign-off check
 test: setup cosim layout
@@ -42,6 +59,24 @@ duty: setup cosim
 		pids="$$pids $$!"; \
 	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
+# Run the sine record at tt at the trimmed code 010 and at the codes one step either side
+TRIM_WINDOW := 001 010 011
+trimwindow: setup $(REDUCED)
+	@mkdir -p build/review
+	@pids=""; logs=""; for code in $(TRIM_WINDOW); do \
+		rm -rf build/review/trimwindow-$$code; \
+		signoff sim signoff/nilsa.toml trimwindow_$$code --corner tt --out build/review/trimwindow-$$code \
+			> build/review/trimwindow-$$code.txt 2>&1 & \
+		pids="$$pids $$!"; logs="$$logs build/review/trimwindow-$$code/spec/trimwindow_$$code/tt/command.log"; \
+	done; \
+	tail -F -n +1 $$(for pid in $$pids; do echo --pid=$$pid; done) $$logs 2>/dev/null; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for code in $(TRIM_WINDOW); do \
+		echo "trimwindow: code $$code"; \
+		grep -E '^(rule_code|code|sndr_db|int_peak_[pn]_v) = ' build/review/trimwindow-$$code/spec/trimwindow_$$code/tt/command.log \
+			|| cat build/review/trimwindow-$$code.txt; \
+	done; exit $$status
+
 # Run each block's bench at the corner crossings that the specification allows
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
 crossings: setup
@@ -58,7 +93,6 @@ plots: setup
 	$(PYTHON) doc/plot_datasheet.py --sweep build/review/sweep/spec/model_sweep/tt --run build/signoff/nilsa
 
 # Draw the core cells from the kit's PCells
-DRAWN := nilsa_amp nilsa_intrc nilsa_comp
 draw:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd OUT=build/layout -r layout/nilsa_layout.py
 
@@ -68,6 +102,10 @@ layout: draw
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
 	done
+
+# Draw and extract the core only when its reduced netlists are missing or older than the scripts
+$(REDUCED) &: layout/nilsa_layout.py layout/reduce.py
+	$(MAKE) layout
 
 # Write the layout pictures of the datasheet
 images: draw

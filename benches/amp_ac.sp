@@ -22,14 +22,14 @@ EIN ainn snr lf 0 0.5
 
 * amplifier and its load: integrator network at code 010 to virtual grounds held at vdd/2, passive section, comparator
 XAMP vdd 0 ainp ainn outp outn outp outn iamp nilsa_amp
-XNET vdd 0 cm cm vgp vgn outn outp bp bn spp snn 0 {vdd} 0 0 0 0 0 0 nilsa_intrc
+XNET vdd 0 cm cm vgp vgn outn outp bp bn spp snn 0 vdd 0 0 0 0 0 0 nilsa_intrc
 VVGP vgp cm 0
 VVGN vgn cm 0
 CBP bp 0 1p
 CBN bn 0 1p
 CSP spp 0 1p
 CSN snn 0 1p
-XPAS outp outn pasp pasn 0 vdd 0 nilsa_passive
+XPAS outp outn pasp pasn vgp vgn 0 vdd 0 nilsa_passive
 XCMP vdd 0 0 pasp pasn q qb nilsa_comp
 
 .control

@@ -2,9 +2,9 @@ comparator resolve time at 1 mV overdrive through the passive section
 
 * sequence
 * Two cases run in turn, +1 mV after -50 mV and -1 mV after +50 mV. The clock is held low while
-* each input settles through the passive section (tau near 110 us at slow), so the decision before
+* each input settles through the passive section (tau near 160 us at slow), so the decision before
 * each judged one is the circuit's own, on the second of two clocks at the opposite 50 mV.
-.param tper=976.5625n thigh=483.28n tedge=5n tramp=10n tsettle=1.2m
+.param tper=976.5625n thigh=483.28n tedge=5n tramp=10n tsettle=2m
 .param tprior1=0.5u tstep1={tprior1+2*tper} tjudge1={tstep1+tsettle}
 .param tstep2={tjudge1+tper} tprior2={tstep2+tsettle} tstep3={tprior2+2*tper}
 .param tjudge2={tstep3+tsettle} tstop={tjudge2+tper}
@@ -25,12 +25,14 @@ CCLK clk 0 50f
 
 * input steps at vdd/2, fed through the passive section as in the modulator
 * The run starts from the operating point at -50 mV, and every later step is given tsettle
-* (about 11 tau at slow) before the next decision.
+* (about 12 tau at slow) before the next decision.
 VIP ip 0 PWL(0 {vdd/2-25m} {tstep1} {vdd/2-25m} {tstep1+tramp} {vdd/2+0.5m}
 + {tstep2} {vdd/2+0.5m} {tstep2+tramp} {vdd/2+25m} {tstep3} {vdd/2+25m} {tstep3+tramp} {vdd/2-0.5m})
 VIN in 0 PWL(0 {vdd/2+25m} {tstep1} {vdd/2+25m} {tstep1+tramp} {vdd/2-0.5m}
 + {tstep2} {vdd/2-0.5m} {tstep2+tramp} {vdd/2-25m} {tstep3} {vdd/2-25m} {tstep3+tramp} {vdd/2+0.5m})
-XPAS ip in pasp pasn 0 vdd 0 nilsa_passive
+* The resonator pair's far ends go to the opposite outputs, so it carries no current and the
+* comparator sees the whole 1 mV; its capacitance stays on the outputs.
+XPAS ip in pasp pasn pasn pasp 0 vdd 0 nilsa_passive
 
 * comparator loaded by the D-latch
 XCMP vdd 0 clk pasp pasn q qb nilsa_comp

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
 
+import modelblocks  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
@@ -289,6 +290,12 @@ def overload_recovery(rows, vdd, skip, rise, fall):
     print(f"longest_run_after = {int(runs.max())}")
 
 
+def capacitor_code(text):
+    if len(text) != 3 or set(text) - {"0", "1"}:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a code of three bits, such as 011")
+    return int(text, 2)
+
+
 def measure_rc(folder, header, netlist):
     values = spicerun.run_checked(folder, "rc", spicerun.integrator_rc_deck(header, netlist, 0b010))
     return spicerun.rc_from_gain(spicerun.require(values, "gain", "rc"))
@@ -306,6 +313,8 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, default=0.5, help="share of the clock period spent high")
     parser.add_argument("--overload", type=float, metavar="PEAK",
                         help="raise the sine to this peak over the middle half of the record, then measure the recovery")
+    parser.add_argument("--code", type=capacitor_code, metavar="BITS",
+                        help="capacitor code in binary, such as 011, in place of the trim rule's")
     args = parser.parse_args(argv)
 
     from nilsa_measure.cli import main as measure_main
@@ -323,6 +332,10 @@ def main(argv=None):
     code = code_for_rc(rc, spicerun.RC_NOMINAL)
     progress(f"RC at code 010 is {rc * 1e6:.4f} us, {100 * (rc / spicerun.RC_NOMINAL - 1):+.2f}% from nominal, so code {code:03b}")
     print(f"rc010_us = {rc * 1e6:.5f}")
+    if args.code is not None:
+        progress(f"running at the given code {args.code:03b} in place of the rule's {code:03b}")
+        print(f"rule_code = {code}")
+        code = args.code
     print(f"code = {code}")
 
     records, info = [], [f"period {PERIOD!r}", f"vdd {vdd!r}"]
@@ -370,6 +383,23 @@ def main(argv=None):
     (folder / "run_info.txt").write_text("\n".join(info) + "\n")
     if measure_main(["conversion", str(folder)]) != 0:
         raise BenchError("the measurement of the records failed")
+
+    # Split the harmonics from the noise, and set the model's figures for the same record beside it
+    if args.dc is None:
+        from nilsa_measure.bitstream import sample_bits
+        from nilsa_measure.harmonics import harmonic_split
+
+        bits = sample_bits(rows[:, 0], rows[:, 1], (0.75 + args.skip) * PERIOD, PERIOD, args.clocks, vdd / 2,
+                           swing=vdd)
+        harmonics, without = harmonic_split(bits, FS, BAND_HZ, signal_hz)
+        for order, level in harmonics.items():
+            print(f"hd{order}_dbc = {level:.2f}")
+        print(f"sndr_without_harmonics_db = {without:.3f}")
+        progress("the model's figures for the same tone, length and code at this corner")
+        companion = modelblocks.record_companion("conversion", folder, header, netlist, vdd, code, args.clocks,
+                                                 args.skip, args.signal_bin)
+        for name, value in companion.items():
+            print(f"{name} = {value:.3f}")
 
     clocks = sum(args.skip + args.clocks for _ in records)
     cpu = sum(record.cpu for record in records)

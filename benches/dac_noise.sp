@@ -1,9 +1,8 @@
 * Nilsa DAC differential output current noise
 
-* The in-band figure is an estimate from .noise at a static bit. ngspice has no periodic noise
-* analysis, so noise above 8 kHz that the bitstream folds into the band is taken as 8/512 of its
-* integral from 8 kHz to 2 MHz. dac_noise_uv integrates the band from 1 kHz, dac_noise_lf_uv from
-* 10 Hz, and both add the same folded part.
+* The in-band figures are estimates from .noise at a static bit, referred to the input
+* through the corner's own Rin. White noise steered by the bitstream keeps its density,
+* so nothing is added for folding; the spectrum goes to dac_spectrum.txt for the model.
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -24,6 +23,10 @@ Rtm tm_open 0 1k
 * differential current as a voltage, 1 V per A
 Hdiff diff 0 poly(2) Vsp Vsn 0 1 -1
 Rdiff diff 0 1k
+
+* input resistor at its drawn size, for the referral
+XRIN rin 0 0 rppd w=1u l=1946u b=0
+Vrin rin 0 1
 
 * noise input, needed by .noise only
 Vin in 0 0 ac 1
@@ -47,34 +50,36 @@ end
 set idac_value = "$&idac_ua"
 set source_value = "$&src_ua"
 
-* integrate the band, the band down to 10 Hz, and the region above it
-* A bridge sensor's signal reaches DC, so the second figure also counts the flicker below 1 kHz.
+let rin = -1 / i(Vrin)
+set rin_value = "$&rin"
+
+* integrate from 1 kHz and from 46.875 Hz, bin 3 of 65536 clocks, the lowest that the SNDR counts
 echo "dac_noise: noise 1 kHz to 8 kHz"
 noise v(diff) Vin dec 50 1k 8k 1
 let band = onoise_total^2
 set band_value = "$&band"
-echo "dac_noise: noise 10 Hz to 8 kHz"
-noise v(diff) Vin dec 50 10 8k 1
+echo "dac_noise: noise 46.875 Hz to 8 kHz"
+noise v(diff) Vin dec 50 46.875 8k 1
 let low = onoise_total^2
 set low_value = "$&low"
-echo "dac_noise: noise 8 kHz to 2 MHz"
-noise v(diff) Vin dec 50 8k 2meg 1
-let above = onoise_total^2
+
+* write the spectrum from 1 Hz to fs/2 for the model's fit
+echo "dac_noise: spectrum 1 Hz to 1 MHz"
+noise v(diff) Vin dec 20 1 1meg 1
+setplot noise5
+set wr_singlescale
+set wr_vecnames
+wrdata dac_spectrum.txt onoise_spectrum
 let band = $band_value
 let low = $low_value
-
-* input-referred through Rin = 500 kohm
-let band_uv = 500e3 * sqrt(band) * 1e6
-let folded_uv = 500e3 * sqrt(above * 8e3 / 512e3) * 1e6
-let dac_noise_uv = 500e3 * sqrt(band + above * 8e3 / 512e3) * 1e6
-let low_uv = 500e3 * sqrt(low) * 1e6
-let dac_noise_lf_uv = 500e3 * sqrt(low + above * 8e3 / 512e3) * 1e6
-echo "dac_noise: in band $&band_uv uV, 10 Hz to 8 kHz $&low_uv uV, folded $&folded_uv uV"
+let rin = $rin_value
+let band_uv = rin * sqrt(band) * 1e6
+let low_uv = rin * sqrt(low) * 1e6
+echo "dac_noise: 1 to 8 kHz $&band_uv uV, 46.875 Hz to 8 kHz $&low_uv uV, through Rin = $&rin ohm"
 echo "dac_band_uv = $&band_uv"
 echo "dac_low_uv = $&low_uv"
-echo "dac_folded_uv = $&folded_uv"
-echo "dac_noise_uv = $&dac_noise_uv"
-echo "dac_noise_lf_uv = $&dac_noise_lf_uv"
+let rin_kohm = rin / 1e3
+echo "rin_kohm = $&rin_kohm"
 echo "idac_ua = $idac_value"
 echo "idac_source_ua = $source_value"
 .endc

@@ -17,12 +17,12 @@ IBP 0 ao_p dc 0 ac 0
 IBN 0 ao_n dc 0 ac 0
 
 * integrator network at code 010, passive section, comparator, DAC with the loop running (bit static)
-XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 {vdd} 0 0 0 0 0 0 nilsa_intrc
+XNET vdd 0 inp inn vgp vgn outp outn bp bn spp snn 0 vdd 0 0 0 0 0 0 nilsa_intrc
 CBP bp 0 1p
 CBN bn 0 1p
 CSP spp 0 1p
 CSN snn 0 1p
-XPAS outp outn pasp pasn 0 vdd 0 nilsa_passive
+XPAS outp outn pasp pasn vgp vgn 0 vdd 0 nilsa_passive
 XCMP vdd 0 0 pasp pasn q qb nilsa_comp
 XDAC vdd 0 idac vgp vgn dbit dbitb 0 nilsa_dac
 VBIT dbit 0 {vdd}

@@ -41,9 +41,11 @@ def main(argv=None):
     vdd = float(environment("SIGNOFF_VDD"))
     corner = environment("SIGNOFF_CORNER")
     progress(f"corner {corner}, vdd {vdd} V")
-    parameters, code, _ = modelblocks.block_parameters(
+    parameters, code, figures = modelblocks.block_parameters(
         "model_sweep", folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd)
     fs = 1 / modelblocks.PERIOD
+    dac = figures["dac"]
+    errors = modelblocks.synthesise_errors(dac["frequency"], dac["density"], args.clocks + 1, 1001)
 
     # Queue the level and frequency runs
     cases = [("level", level, LEVEL_BIN) for level in LEVELS_DBFS]
@@ -55,7 +57,7 @@ def main(argv=None):
         amplitude = FULL_SCALE_PEAK * 10 ** (level / 20)
         frequency = bin_ * fs / args.clocks
         bits = modelblocks.run_model(folder, f"{kind}_{level}_{bin_}", parameters, code, args.clocks,
-                                     amplitude, frequency)
+                                     amplitude, frequency, dac_errors=errors)
         if kind == "level" and bin_ == SPECTRUM_BIN and level == FREQUENCY_DBFS:
             np.savetxt(folder / "spectrum_bits.txt", bits, fmt="%d")
         return kind, level, frequency, sndr_db(bits, fs, modelblocks.BAND_HZ, frequency)

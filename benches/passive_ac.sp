@@ -5,9 +5,10 @@ VDD vdd 0 {vdd}
 VCM cm 0 {vdd/2}
 
 * passive section driven differentially from ideal integrator outputs, comparator precharging
+* The resonator pair ends on virtual grounds held at vdd/2.
 VIP ip cm dc 0 ac 0.5
 VIN in cm dc 0 ac -0.5
-XPAS ip in pasp pasn 0 vdd 0 nilsa_passive
+XPAS ip in pasp pasn cm cm 0 vdd 0 nilsa_passive
 XCMP vdd 0 0 pasp pasn q qb nilsa_comp
 
 * comparator alone at the start of its evaluation: clock high, integration nodes held 0.2 V under vdd
@@ -29,16 +30,23 @@ XTI vdd 0 ck cm cm tq tqb nilsa_comp
 .control
 set num_threads=1
 
-* pole and zero from the phase, which passes -45 degrees once each way
-ac dec 50 10 100meg
+* pole and zero from the two points where the phase passes -45 degrees
+* For k(1 + s/wz)/(1 + s/wp) those points m1 and m2 satisfy fp fz = m1 m2 and
+* fz - fp = m1 + m2, so neither is the pole or the zero itself.
+ac dec 50 1 100meg
 let h = v(pasp, pasn)
 let ph = 180/pi*cph(h)
-meas ac pole_hz when ph=-45 fall=1
-meas ac zero_hz when ph=-45 rise=1
+meas ac m1_hz when ph=-45 fall=1
+meas ac m2_hz when ph=-45 rise=1
+let gain_low = mag(h[0])
+let spread = m1_hz + m2_hz
+let pole_hz = (sqrt(spread^2 + 4*m1_hz*m2_hz) - spread)/2
+let zero_hz = pole_hz + spread
 let pole_khz = pole_hz/1e3
 let zero_khz = zero_hz/1e3
 echo "pole_khz = $&pole_khz"
 echo "zero_khz = $&zero_khz"
+echo "passive_gain = $&gain_low"
 
 * integration time: buffered clock edge to the integration nodes 0.4 V under vdd, where the latch NMOS turn on
 tran 0.05n 400n

@@ -210,8 +210,11 @@ RC_NOMINAL = 500e3 * 5.865e-12
 RC_NODES = ("source_p", "source_n", "servo_sense", "servo_filter", "tie_low", "tie_high")
 
 
-def integrator_rc_deck(header, netlist, code, control=""):
+def integrator_rc_deck(header, netlist, code, control="", bypass=True):
     """AC deck of the integrator's RC at one capacitor code, loop open and clock stopped.
+
+    With bypass the passive section is bypassed, as in trim mode, so the resonator
+    pair is open and the gain is that of the integrator alone.
 
     The modulator's body sits at the top level, its instances first and in the
     order of nilsa_mod, so it draws mismatch as an instance of nilsa_mod placed
@@ -223,6 +226,8 @@ def integrator_rc_deck(header, netlist, code, control=""):
     for port in mod_ports:
         if port == "clk" or (port.startswith("tm_") and port != "tm_open"):
             connections[port] = "tie_low"
+    if bypass:
+        connections["tm_bypass"] = "tie_high"
     body, instances = flatten(LEVELS, "nilsa_mod", connections, RC_NODES)
     integrator = [nodes for cell, nodes in instances.values() if cell == "nilsa_int"]
     if len(integrator) != 1:

@@ -9,7 +9,7 @@ XREF vdd vss tm_ref bigp bign smallp smalln nilsa_trimref
 
 * loop filter
 XINT vdd vss inp inn intp intn vgp vgn iamp bigp bign smallp smalln cap2 cap1 cap0 tm_reset tm_big_pos tm_big_neg tm_small_pos tm_small_neg nilsa_int
-XPAS intp intn pasp pasn tm_bypass vdd vss nilsa_passive
+XPAS intp intn pasp pasn vgp vgn tm_bypass vdd vss nilsa_passive
 
 * quantiser, half-period delay and DAC
 XCMP vdd vss clk pasp pasn q qb nilsa_comp

@@ -8,7 +8,11 @@ that review. Rows R1 and R2 come from a second reading of the plan and the speci
 nothing was simulated; each was then checked with the shortest run that could show it. Rows G1 to
 G9 come from a review of the first circuit, read netlist by netlist and run on a clean clone. Rows
 H1 to H8 come from the corner tests of the plan's review and from drawing the core. Rows I1 to I4
-come from building the model and the sequencer's bench and flow.
+come from building the model and the sequencer's bench and flow. Rows J1 to J8, J17 and J18 come from
+a review of the landed design, run on a clean clone and on cases that no bench ran, and carry the
+same numbers as that review. Rows K1 to K5 come from the work that answered them. The landed
+design's review also found J9 to J16, on power-up, trim reset, corners, extraction and layout,
+which are still open and are listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +275,110 @@ come from building the model and the sequencer's bench and flow.
      - minor
      - None needed: the row asks for no negative slack with a 5% derate.
      - ``seq_flow`` prints ``hold_slack_fast_ns``.
+   * - J1
+     - ``model_sndr`` at fast gave 66.20 dB with its one seed; the same parameters over 8 seeds gave
+       65.77 to 66.70 dB, three seeds under 66 dB.
+     - serious
+     - Each tone runs over three fixed seeds, and its figure is the SNDR of the noise power summed
+       over them, with the seeds' spread printed beside it.
+     - ``model_sndr`` prints ``sndr_<tone>hz_db`` and ``sndr_<tone>hz_seed_min_db`` and
+       ``_max_db`` (doc/notes/model-figures.md).
+   * - J2
+     - ``passive_ac`` took the two -45 degree points as the pole and the zero. They satisfy
+       fp fz = m1 m2 and fz - fp = m1 + m2, so at fast fp was 4.23 kHz, not 4.47 kHz, and the fast
+       SNDR fell to 65.55 dB with it.
+     - serious
+     - ``passive_ac`` solves fp and fz from the two points and prints the section's gain, and the
+       model takes Ra, (Ra + Rb) Cp and Rb Cp from them with the resonator's load.
+     - ``passive_ac``, ``tests/test_modelblocks.py`` (section recovered from its loaded response).
+   * - J3
+     - The W + K/f fit of the DAC noise gave a negative W, so all of it was booked as K/f; the folded
+       term counted white noise twice; a fixed 500 kohm referred it.
+     - serious
+     - ``dac_noise`` writes its spectrum, and the bench draws a per-clock relative DAC error from
+       that shape, which the model multiplies into its DAC level. The corner's own Rin refers the
+       printed figures. ``dac_noise_budget`` was judged again on the steered figure and stays open.
+     - ``model_sndr`` prints ``dac_white_uv``, ``dac_band_uv``, ``dac_low_uv`` and the steered
+       ``dac_noise_uv``; ``tests/test_modelblocks.py`` checks the synthesis.
+   * - J4
+     - The model's Euler step was not converged: SQNR 67.6 to 67.7 dB at T/256 against 67.8 to 68.4 dB
+       at T/64.
+     - minor
+     - The model integrates its linear network exactly over each step; the step only samples the
+       input.
+     - ``model_sndr`` repeats the worst tone at T/256 and prints ``step_change_db``.
+   * - J5
+     - A 2048-clock record has 7 noise bins; chunks of one model record spread with an sd of 2.9 dB,
+       so a transistor record of 66.6 dB could not tell 66 from 69 dB.
+     - serious
+     - Each transistor sine record prints the model's figure for the same tone, length and code, and
+       the mean, sd, lowest and highest SNDR over 32 chunks of that length, noiseless and with noise.
+     - ``conversion`` and ``conversion_long`` print ``model_same_record_db`` and
+       ``model_chunk_*``.
+   * - J6
+     - The record at tt was held back by its second harmonic (-67.5 dBc), and the codes either side of
+       the trimmed one gave 65.5 and 72.8 dB. Each DAC edge steps the virtual ground by about 0.175 V
+       differential, which the linear model cannot show.
+     - serious
+     - Not removed. Each sine record now prints its harmonics and its SNDR without them. With the
+       loop of doc/notes/sndr-margin.md the second harmonic is -77 dBc at tt, -69 dBc at slow and
+       -70 dBc at fast; its cause is not found.
+     - ``conversion`` prints ``hd2_dbc`` and ``sndr_without_harmonics_db``; ``make trimwindow``
+       runs the codes either side at tt.
+   * - J7
+     - ``full_scale`` came from 256-bit densities, which only take the values 64/m V, one bit from the
+       limit at fast, and moved by +-9 mV with the loop state at the window's ends.
+     - serious
+     - The density of each DC record is corrected by the change of the array's charge over its window,
+       and full scale from the DAC currents times Rin is printed beside it.
+     - ``agreement`` prints ``full_scale_v``, ``full_scale_raw_v`` and ``full_scale_dac_v``.
+   * - J8
+     - ``make convert`` failed in a fresh clone (no extracted core) and would have taken 40 minutes.
+     - serious
+     - ``make convert`` draws and extracts the core when its netlists are missing and runs a
+       1536-clock record by default, in about 21 minutes on one core. No honest setting reached the
+       10 minutes aimed at.
+     - A fresh clone with an empty HOME.
+   * - J17
+     - ``model_sndr``'s 953 Hz tone was the kindest at fast; at 2.5 kHz with noise it gave 65.2 dB.
+     - serious
+     - ``sndr_db`` is the worst of four tones near 1, 2.5, 4 and 6 kHz.
+     - ``model_sndr``.
+   * - J18
+     - A noiseless single-bit loop with a coherent tone falls into limit cycles, so a noiseless record
+       can move by several dB with a small change.
+     - minor
+     - The model's figure for the same record and its chunk spread stand beside each transistor
+       record. No dither was added.
+     - ``conversion``.
+   * - K1
+     - The amplifier benches gave the array's cap1 pin as ``{vdd}``, a node of its own held at 0 V, so
+       they ran at code 000. At code 010 the loop margin at fast is 60.7 degrees, not 65.7.
+     - minor
+     - The pin goes to ``vdd`` (doc/notes/bench-code-node.md).
+     - ``loop_stb``, ``amp_ac``, ``cmfb_stb``, ``amp_swing``.
+   * - K2
+     - With the resonator and a larger Cp the model still gives 67.4 dB at fast against the 69 dB
+       aimed at, and the transistor record at slow 66.6 dB.
+     - serious
+     - Three attempts are recorded in doc/notes/sndr-margin.md; the fast corner is held by the passive
+       pole at 4.7 kHz and by the DAC's reference noise below 1 kHz.
+     - ``model_sndr``, ``conversion``.
+   * - K3
+     - The larger Cp raised the passive section's settling to about 160 us at slow, so the comparator
+       bench's judged input had not settled within its 1.2 ms.
+     - minor
+     - Each step now gets 2 ms.
+     - ``comparator`` at slow.
+   * - K4
+     - The bias core's mirror flicker passes the DAC's gate filter below its pole and, steered by the
+       bit, puts 33 to 43 uV of skirts around the signal.
+     - serious
+     - The core's mirrors are four times larger in area; the steered DAC noise is 25 to 26 uV.
+     - ``model_sndr`` prints ``dac_noise_uv``; ``startup`` holds the power-up row.
+   * - K5
+     - The exact-step model stalled the sequencer's Icarus bench, because its free-running grid
+       drifted against the clock and every step needed a new matrix exponential.
+     - minor
+     - The grid restarts at every clock edge and the step matrices of four step lengths are kept.
+     - ``seq_bench``.

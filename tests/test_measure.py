@@ -11,7 +11,8 @@ import pytest
 
 from nilsa_measure import MeasureError
 from nilsa_measure.bitstream import read_wrdata, sample_bits
-from nilsa_measure.sndr import density, full_scale, sndr_db, waveform_sndr_db
+from nilsa_measure.sndr import (balanced_full_scale, density, full_scale, sndr_db, waveform_sndr_db,
+                                window_density)
 from nilsa_measure.trimcode import code_for_rc, rc_error_pct, trim_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,6 +198,124 @@ def test_full_scale():
 def test_full_scale_rejects_swapped_sign(y_pos, y_neg):
     with pytest.raises(MeasureError, match="sign"):
         full_scale(0.25, y_pos, -0.25, y_neg)
+
+
+# Full scale balanced by the integrator's charge
+
+BALANCE_RC = 500e3 * 5.865e-12
+BALANCE_LEAD = 0.26
+
+
+def dc_loop(level, scale, start, clocks, rc=BALANCE_RC, lead=BALANCE_LEAD, offset=0.0):
+    """Capacitor voltage at each clock boundary and the bits of an ideal first-order loop at a DC input.
+
+    The DAC takes each bit lead periods after the boundary where it was decided,
+    and the state moves exactly by the charge of each piece of the clock.
+    """
+    state = np.empty(clocks + 1)
+    bits = np.empty(clocks + 1, dtype=int)
+    state[0], bits[0] = start, 1
+    for clock in range(clocks):
+        bits[clock + 1] = state[clock] + 1e-3 >= 0
+        played = lead * (2 * bits[clock] - 1) + (1 - lead) * (2 * bits[clock + 1] - 1)
+        state[clock + 1] = state[clock] + PERIOD * (level - offset - scale * played) / rc
+    return state, bits
+
+
+def balance_case(scale=0.5312, first=40, clocks=256):
+    """Two DC windows of the ideal loop, as (level, window density, state change, raw density) for each."""
+    windows = []
+    for level, start in ((0.25, 0.031), (-0.25, -0.047)):
+        state, bits = dc_loop(level, scale, start, first + clocks, offset=0.4e-3)
+        window = bits[first:first + clocks + 1]
+        windows.append((level, window_density(window, BALANCE_LEAD), state[first + clocks] - state[first],
+                        density(window[1:])))
+    return windows
+
+
+def test_window_density():
+    assert window_density([0, 1, 1, 1, 1], 0.25) == pytest.approx(0.875)
+    assert window_density([1, 0, 0, 1, 1], 0.25) == pytest.approx(0.0)
+    assert window_density([1, 1], 0.3) == pytest.approx(1.0)
+    assert window_density([1, 0], 0.3) == pytest.approx(-0.4)
+
+
+def test_balanced_full_scale_known_answer():
+    (v_pos, y_pos, change_pos, raw_pos), (v_neg, y_neg, change_neg, raw_neg) = balance_case()
+    scale, corrections = balanced_full_scale(v_pos, y_pos, change_pos, v_neg, y_neg, change_neg,
+                                             BALANCE_RC, 256, PERIOD)
+    raw = full_scale(v_pos, raw_pos, v_neg, raw_neg)
+    print(f"balanced full scale {scale:.7f} V, raw {raw:.5f} V, density corrections "
+          f"{corrections[0]:+.5f} {corrections[1]:+.5f}")
+    assert scale == pytest.approx(0.5312, abs=1e-6)
+    assert abs(raw - 0.5312) > 1e-3
+    assert (v_pos - v_neg) / (y_pos + corrections[0] - y_neg - corrections[1]) == pytest.approx(scale, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [8, 23, 61])
+def test_balanced_full_scale_ignores_window_start(first):
+    (v_pos, y_pos, change_pos, _), (v_neg, y_neg, change_neg, _) = balance_case(first=first)
+    scale, _ = balanced_full_scale(v_pos, y_pos, change_pos, v_neg, y_neg, change_neg, BALANCE_RC, 256, PERIOD)
+    assert scale == pytest.approx(0.5312, abs=1e-6)
+
+
+@pytest.mark.parametrize("rc_factor, sign", [(2.0, 1), (0.5, 1), (1.0, -1)])
+def test_balanced_full_scale_misses_with_a_wrong_correction(rc_factor, sign):
+    (v_pos, y_pos, change_pos, _), (v_neg, y_neg, change_neg, _) = balance_case()
+    scale, _ = balanced_full_scale(v_pos, y_pos, sign * change_pos, v_neg, y_neg, sign * change_neg,
+                                   rc_factor * BALANCE_RC, 256, PERIOD)
+    assert abs(scale - 0.5312) > 2e-4
+
+
+def test_balanced_full_scale_misses_without_the_lead():
+    (v_pos, _, change_pos, raw_pos), (v_neg, _, change_neg, raw_neg) = balance_case(first=23)
+    scale, _ = balanced_full_scale(v_pos, raw_pos, change_pos, v_neg, raw_neg, change_neg, BALANCE_RC, 256, PERIOD)
+    assert abs(scale - 0.5312) > 2e-4
+
+
+def test_balanced_full_scale_rejects_swapped_sign():
+    (v_pos, y_pos, change_pos, _), (v_neg, y_neg, change_neg, _) = balance_case()
+    with pytest.raises(MeasureError, match="sign"):
+        balanced_full_scale(v_pos, y_neg, change_pos, v_neg, y_pos, change_neg, BALANCE_RC, 256, PERIOD)
+    with pytest.raises(MeasureError, match="sign"):
+        balanced_full_scale(v_neg, y_neg, change_neg, v_pos, y_pos, change_pos, BALANCE_RC, 256, PERIOD)
+
+
+BALANCE_ARGUMENTS = dict(v_pos=0.25, y_pos=0.47, change_pos=0.01, v_neg=-0.25, y_neg=-0.47, change_neg=-0.01,
+                         rc=BALANCE_RC, clocks=256, period=PERIOD)
+
+
+def test_balanced_full_scale_of_plain_arguments():
+    scale, _ = balanced_full_scale(**BALANCE_ARGUMENTS)
+    assert math.isfinite(scale)
+
+
+@pytest.mark.parametrize("name", [name for name in BALANCE_ARGUMENTS if name != "clocks"])
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "not a number"])
+def test_balanced_full_scale_rejects_missing_values(name, value):
+    arguments = BALANCE_ARGUMENTS | {name: value}
+    with pytest.raises(MeasureError):
+        balanced_full_scale(**arguments)
+
+
+@pytest.mark.parametrize("name, value", [("rc", 0.0), ("rc", -BALANCE_RC), ("period", 0.0), ("clocks", 0),
+                                         ("clocks", 256.0), ("clocks", None)])
+def test_balanced_full_scale_rejects_bad_window(name, value):
+    arguments = BALANCE_ARGUMENTS | {name: value}
+    with pytest.raises(MeasureError):
+        balanced_full_scale(**arguments)
+
+
+@pytest.mark.parametrize("bits, lead, message", [
+    ([1], 0.25, "at least one more"),
+    ([1, 0, 2], 0.25, "only 0 and 1"),
+    ([1, 0, 1], 1.5, "fraction"),
+    ([1, 0, 1], float("nan"), "not finite"),
+    ([1, 0, 1], None, "not a number"),
+])
+def test_window_density_rejects(bits, lead, message):
+    with pytest.raises(MeasureError, match=message):
+        window_density(bits, lead)
 
 
 # Bitstream sampling

@@ -81,3 +81,64 @@ def full_scale(v_pos, y_pos, v_neg, y_neg):
     if not v_pos > v_neg:
         raise MeasureError(f"positive input {v_pos} V is not above negative input {v_neg} V")
     return (v_pos - v_neg) / (y_pos - y_neg)
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is {number}, not finite")
+    return number
+
+
+def window_density(bits, lead):
+    """Density of the DAC over a window of whole clocks between two clock boundaries.
+
+    bits holds the bit that the DAC plays as the window opens, then one bit
+    per clock. The DAC takes each new bit lead periods after a boundary, so
+    the first bit counts for lead of a period and the last for 1 - lead.
+    """
+    values = _bipolar(bits)
+    lead = _finite("lead", lead)
+    if values.size < 2:
+        raise MeasureError(f"a window needs the bit before it and at least one more, got {values.size}")
+    if not 0.0 <= lead <= 1.0:
+        raise MeasureError(f"lead {lead} is not a fraction of a period")
+    weights = np.ones(values.size)
+    weights[0], weights[-1] = lead, 1.0 - lead
+    return float(weights @ values) / (values.size - 1)
+
+
+def balanced_full_scale(v_pos, y_pos, change_pos, v_neg, y_neg, change_neg, rc, clocks, period):
+    """Full scale from two DC windows, each level less the charge that the integrator kept.
+
+    Over a window of clocks*period the input charge is either balanced by the
+    DAC or left on the capacitor, (v - FS*y)/Rin = C*dVc/(clocks*period), so
+    v - Rin*C*dVc/(clocks*period) = FS*y holds for each level and two levels
+    give FS directly. change is dVc, the differential voltage across the
+    capacitor array at the window's last boundary less that at its first, in
+    the sense that a positive input raises it, and rc is Rin*C at the
+    window's code.
+
+    Returns the full scale and the density that each correction adds,
+    Rin*C*dVc/(clocks*period*FS), so that FS = (v_pos - v_neg)/(y_pos' - y_neg').
+    """
+    v_pos, y_pos, change_pos = (_finite(name, value) for name, value in
+                                (("v_pos", v_pos), ("y_pos", y_pos), ("change_pos", change_pos)))
+    v_neg, y_neg, change_neg = (_finite(name, value) for name, value in
+                                (("v_neg", v_neg), ("y_neg", y_neg), ("change_neg", change_neg)))
+    rc, period = _finite("rc", rc), _finite("period", period)
+    if not (isinstance(clocks, (int, np.integer)) and clocks > 0):
+        raise MeasureError(f"clocks is {clocks!r}, not a positive whole number")
+    if not rc > 0 or not period > 0:
+        raise MeasureError(f"rc {rc} s and period {period} s must be positive")
+
+    # input level that the DAC balanced in each window
+    window = clocks * period
+    balanced_pos = v_pos - rc * change_pos / window
+    balanced_neg = v_neg - rc * change_neg / window
+
+    scale = full_scale(balanced_pos, y_pos, balanced_neg, y_neg)
+    return scale, (rc * change_pos / (window * scale), rc * change_neg / (window * scale))

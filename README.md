@@ -6,12 +6,12 @@ Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator for I
  inp/inn --Rin--+--[nilsa_amp]--+--Ra--+--[nilsa_comp]--[nilsa_dlatch]--+--> bit
                 |   Rz + C(code) |      |   Rb + Cp   clk      /clk     |
                 +<---------------+      +---                            |
-                |                                                       |
+                +<------------------Rres, crossed-------+               |
                 +<--------------------------[nilsa_dac]<----------------+
                       filtered Idac from nilsa_bias (PTAT + CTAT)
 ```
 
-The comparator samples on the rising clock edge, and the D-latch passes its decision to the DAC on the falling edge. Rz in series with the capacitor array and Rb in series with Cp give the two zeros that absorb this half-period delay. A production trim measures the RC product once and sets the 3-bit capacitor code, run by the SystemVerilog sequencer in `rtl/`. The sequencer drives the ladder enable `tm_ref` and four one-hot tap selects (`tm_big_pos`, `tm_big_neg`, `tm_small_pos`, `tm_small_neg`) in place of the plan's `tm_big` and `tm_neg`, so no static decode sits in the analog core. The array unit is 1.173 pF, so C(010) = 5.865 pF, with Rz = 139.5 kohm (Rz*C = 0.84 T) and Rin = 500 kohm.
+The comparator samples on the rising clock edge, and the D-latch passes its decision to the DAC on the falling edge. Rz in series with the capacitor array and Rb in series with Cp give the two zeros that absorb this half-period delay. A resistor pair Rres (4 Mohm rhigh, inside `nilsa_passive`) feeds each passive output back to the opposite virtual ground. This local feedback, as in section 2.3 of the paper, turns the loop filter's two poles into a resonance in the band, so the noise-transfer zeros move from DC to 2.3, 3.2 and 5.2 kHz at slow, tt and fast (model). The lossy section damps them to a Q of 1.0 to 1.3. The pair is open in trim mode. A production trim measures the RC product once and sets the 3-bit capacitor code, run by the SystemVerilog sequencer in `rtl/`. The sequencer drives the ladder enable `tm_ref` and four one-hot tap selects (`tm_big_pos`, `tm_big_neg`, `tm_small_pos`, `tm_small_neg`) in place of the plan's `tm_big` and `tm_neg`, so no static decode sits in the analog core. The array unit is 1.173 pF, so C(010) = 5.865 pF, with Rz = 139.5 kohm (Rz*C = 0.84 T) and Rin = 500 kohm.
 
 ## Results
 
@@ -70,11 +70,12 @@ Each of these commands does its own set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make convert` | runs the long record of the whole transistor modulator at typical and prints its SNDR (`conversion_long.sndr_db`), in about 40 minutes |
+| `make convert` | draws and extracts the core when its netlists are missing or older than the layout scripts, runs a short sine record (1536 clocks) of the whole transistor modulator at typical and prints its progress and its SNDR (`conversion_short.sndr_db`), in about 21 minutes. Only 3 noise bins lie in its band, so this SNDR is a coarse estimate. `make convert RECORD=long` runs the long record (`conversion_long`, 2560 clocks) in about 40 minutes |
 | `make test` | runs the measurement tests, then `signoff run signoff/nilsa.toml` on every bench and corner |
 | `make review` | prints the DAC noise estimate from .noise, the passive section's pole and zero with the comparator's input noise at each corner, and the switch on-resistance at slow and at ff, 105 C, 1.08 V |
 | `make overload` | runs a 0.45 V peak input at slow for the middle half of 1024 clocks and prints the recovery after it falls back to 0.25 V |
 | `make duty` | runs the sine record with the clock high for 45% and 55% of the period at tt and slow |
+| `make trimwindow` | runs the sine record (2048 clocks) at tt at the trimmed code 010 and at 001 and 011, side by side, and prints each record's SNDR and integrator peak, in about 35 minutes on three cores |
 | `make crossings` | runs each block's bench at the corner crossings that the specification allows (`benches/crossings.toml`) |
 | `make layout` | draws nilsa_amp, nilsa_intrc and nilsa_comp, extracts them and reduces the netlists for the transients |
 | `make images` | writes the layout pictures in `doc/images/` |

@@ -6,10 +6,11 @@ Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator IP fo
  inp/inn --Rin--+--[amplifier]--+--Ra--+--[comparator]--[D-latch]--+--> bit
                 |  Rz + C(code)  |      |   Rb + Cp   clk   /clk    |
                 +<---------------+      +---                        |
+                +<-------------Rres, crossed----+                   |
                 +<------------------------[DAC]<--------------------+
 ```
 
-The comparator samples on the rising clock edge and its SR latch holds the decision. The D-latch is transparent while the clock is low, so the DAC switches on the falling edge, half a period later. Rz in series with the capacitor array and Rb in series with Cp place the two zeros that absorb this delay.
+The comparator samples on the rising clock edge and its SR latch holds the decision. The D-latch is transparent while the clock is low, so the DAC switches on the falling edge, half a period later. Rz in series with the capacitor array and Rb in series with Cp place the two zeros that absorb this delay. The resistor pair Rres (4 Mohm rhigh) feeds each passive output back to the opposite virtual ground, so the loop filter's two poles become a resonance in the band, and the noise-transfer zeros sit at 2.3, 3.2 and 5.2 kHz at slow, tt and fast (model, Q of 1.0 to 1.3) instead of at DC. It follows the local feedback of "A Continuous-Time Sigma-Delta Modulator with a Hybrid Loop Filter and Capacitive Feedforward", section 2.3, and opens in trim mode with the passive section's bypass.
 
 ## Ports
 
@@ -99,32 +100,32 @@ The noise of the clocked loop is an estimate from .noise. ngspice has no periodi
 
 ## Model
 
-`model/nilsa_model.sv` is a real-number SystemVerilog model of the modulator with the same pins (`bitstream` in place of `bit`, a keyword in SystemVerilog, and `cap[2:0]` for the code). It advances the loop at T/64 and at every clock edge, always over the time since its last update, so the DAC and the comparator act exactly at the edges. Drive cap and every `tm_*` pin to known levels: the model holds its state while one of them is unknown.
+`model/nilsa_model.sv` is a real-number SystemVerilog model of the modulator with the same pins (`bitstream` in place of `bit`, a keyword in SystemVerilog, and `cap[2:0]` for the code). Its loop filter is linear between events, so it integrates that network exactly over each step with the matrix exponential of its three states. A grid of 64 points a period, restarted at each clock edge, samples the input, and the DAC and the comparator act exactly at the edges. Drive cap and every `tm_*` pin to known levels: the model holds its state while one of them is unknown.
 
-| part | equations |
+| part | equations (per side, voltages differential) |
 |---|---|
-| summing node | (u - e)/Rin - FS b (1 + eps)/Rin = (e + x - vc)/Rz, plus (e + x)/Rrst in trim reset |
-| amplifier | dx/dt = 2 pi GBW/A0 (A0 e - x), settled exactly over each step, output clipped at 1 V |
+| summing node | (u - e)/Rin + (vc - e - x)/Rz - (w + e)/Rres = FS b (1 + eps)/Rin, plus (e + x)/Rrst in trim reset |
+| amplifier | dx/dt = 2 pi GBW/A0 (A0 e - x), output clipped at 1 V |
 | array | C(code) dvc/dt = (e + x - vc)/Rz, C(code) = (3 + code) Cu |
-| passive section | dh/dt = (x - h)/tau_p, comparator input w = h + (tau_z/tau_p)(x - h), or w = x in bypass |
+| passive section | (x - w)/Ra = (w - vh)/Rb + (w + e)/Rres, Cp dvh/dt = (w - vh)/Rb; w = x and no resonator in bypass |
 | comparator | decision = w + offset + n_c > 0 on the rising edge, valid after its delay |
 | D-latch | b follows the decision while clk is low |
-| DAC noise | eps = white part held for a clock plus flicker, a sum of nine first-order processes (1 Hz to 10 kHz) that adds up to K/f |
+| DAC error | eps, one value a clock from a file, drawn by the bench from the shape of the DAC's .noise spectrum |
 | trim input | u = tap voltage times 2 Rin/(2 Rin + 11.15 kohm) when tm_ref is high |
 
-Here u is the differential input plus its white noise, e the virtual-ground error, x the integrator output, vc the array voltage and b the bit as +1 or -1. The benches `model_sndr` and `agreement` size every parameter from block runs at their own corner.
+Here u is the differential input plus its white noise, e the virtual-ground error, x the integrator output, vc the array voltage, vh the voltage on Cp, w the comparator input and b the bit as +1 or -1. The plusargs `+nilsa_seed=N`, `+nilsa_dac_noise=FILE` and `+nilsa_noiseless` set a run's seed, its DAC error file and a run with every noise source off, so one Verilator build serves every run of a corner. The benches `model_sndr` and `agreement` size every parameter from block runs at their own corner.
 
 | parameter | from |
 |---|---|
-| R_IN, R_Z | operating point of the drawn rppd sizes |
+| R_IN, R_Z, R_RES | operating point of the drawn rppd and rhigh sizes |
 | C_UNIT | AC of the integrator's RC at code 010 (extracted core) |
 | GAIN | `amp_ac` DC gain |
 | UNITY_HZ | `loop_stb` crossover times (Rin + Rz)/Rin |
-| TAU_POLE, TAU_ZERO | `passive_ac` pole and zero with the comparator load |
+| R_SERIES, TAU_POLE, TAU_ZERO | `passive_ac` pole, zero and gain of the section loaded by the resonator pair, solved for Ra, (Ra + Rb) Cp and Rb Cp |
 | COMP_NOISE, COMP_DELAY_NS | `passive_ac` comparator noise, `comparator` resolve time |
 | FULL_SCALE | Rin times the sink plus source current of `dac_noise` |
-| DAC_NOISE, DAC_FLICKER | `dac_noise` .noise split into W + K/f |
-| INPUT_NOISE | .noise of the integrator and passive section, input-referred, from 46.875 Hz (bin 3 of 65536 clocks, the lowest bin that the SNDR counts) to 8 kHz |
+| DAC error file | `dac_noise` spectrum from 1 Hz to 1 MHz over the sink plus source current, one seeded draw a seed |
+| INPUT_NOISE | .noise of the integrator, passive section and resonator, input-referred, from 46.875 Hz (bin 3 of 65536 clocks, the lowest bin that the SNDR counts) to 8 kHz |
 
 COMP_OFFSET is zero, because the nominal runs carry no mismatch. `benches/model_tb.sv` is the model's testbench, which `make sweeps` uses for the sweeps below.
 

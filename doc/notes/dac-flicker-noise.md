@@ -57,3 +57,14 @@ The gate filter resistance rose from 55 to 90 Mohm to 165 to 380 Mohm. Leakage i
 | the same with half the filter resistance | 21.4 | 17.8 | 26.8 |
 
 Each figure is `dac_noise_uv` from the `dac_noise` testbench (schematic, .noise estimate). The longer `XMPS` moved its share from the resistor into the transistor and left the sum where it was. The row stays open in `signoff/pending` with these figures.
+
+## The count corrected
+
+The figures above were counted wrongly. The folded part counted white noise a second time, since white noise steered by a +-1 bitstream keeps its density, and a fixed 500 kohm referred the noise at every corner. The model now draws the DAC's relative error from the shape of its .noise spectrum and multiplies it into the DAC level (doc/notes/model-figures.md). Its white floor is 8.0 to 9.2 uV in band at the three corners, through each corner's Rin. The part below 1 kHz is the bias core's flicker noise, filtered by the gate lines' 45 to 110 Hz pole, and the bit steers it onto the signal as a gain error, where it makes skirts around the tone.
+
+| attempt | tt | slow | fast (uV, `dac_noise_uv` of `model_sndr`, steered by the bit) |
+|---|---|---|---|
+| the cell above, with the resonator loop of doc/notes/sndr-margin.md | 36.6 | 32.9 | 42.8 |
+| the bias core's mirrors four times larger in area | 25.0 | 26.0 | 25.9 |
+
+The 20 uV aimed at is still missed, and the row stays open in `signoff/pending`. A lower gate-filter pole would cut the skirts further, but it also slows the DAC's settling after power-up.
