@@ -254,7 +254,7 @@ def noise_deck(header, netlist):
 
     The deck flattens nilsa_mod, so pasp and pasn are top-level nodes.
     """
-    return spicerun.integrator_rc_deck(header, netlist, 0b010, NOISE_CONTROL, bypass=False)
+    return spicerun.integrator_rc_deck(header, netlist, 0b010, NOISE_CONTROL, resonator=True)
 
 
 def silent(parameters):

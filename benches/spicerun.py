@@ -208,13 +208,37 @@ RC_FREQUENCY = 10e3
 # Rin times C(010)
 RC_NOMINAL = 500e3 * 5.865e-12
 RC_NODES = ("source_p", "source_n", "servo_sense", "servo_filter", "tie_low", "tie_high")
+PASSIVE = LEVELS.with_name("nilsa_passive.spice")
 
 
-def integrator_rc_deck(header, netlist, code, control="", bypass=True):
+def detach_resonator(body, instances):
+    """The flattened body with the resonator pair's far ends on the opposite passive outputs."""
+    sections = [(name, nodes) for name, (cell, nodes) in instances.items() if cell == "nilsa_passive"]
+    if len(sections) != 1:
+        raise BenchError(f"nilsa_mod holds {len(sections)} nilsa_passive instances, expected one")
+    name, nodes = sections[0]
+    ports = dict(zip(subckt_lines(PASSIVE, "nilsa_passive")[0], nodes))
+    detached = dict(ports, vgp=ports["outn"], vgn=ports["outp"])
+    lines, found = [], 0
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name and fields[1:] == list(ports.values()) + ["nilsa_passive"]:
+            line = " ".join([fields[0]] + list(detached.values()) + ["nilsa_passive"])
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"found {found} instance lines of {name} to detach its resonator, expected one")
+    return "\n".join(lines)
+
+
+def integrator_rc_deck(header, netlist, code, control="", resonator=False):
     """AC deck of the integrator's RC at one capacitor code, loop open and clock stopped.
 
-    With bypass the passive section is bypassed, as in trim mode, so the resonator
-    pair is open and the gain is that of the integrator alone.
+    Unless resonator is set, the passive section's resonator pair is taken off the
+    virtual grounds and its far ends tied to the opposite outputs, so it carries no
+    current and the gain is that of the integrator alone, as in trim mode. The
+    section's bypass stays off, because with it on the operating point of some
+    mismatch draws fails and falls back to a railed transient one.
 
     The modulator's body sits at the top level, its instances first and in the
     order of nilsa_mod, so it draws mismatch as an instance of nilsa_mod placed
@@ -226,9 +250,9 @@ def integrator_rc_deck(header, netlist, code, control="", bypass=True):
     for port in mod_ports:
         if port == "clk" or (port.startswith("tm_") and port != "tm_open"):
             connections[port] = "tie_low"
-    if bypass:
-        connections["tm_bypass"] = "tie_high"
     body, instances = flatten(LEVELS, "nilsa_mod", connections, RC_NODES)
+    if not resonator:
+        body = detach_resonator(body, instances)
     integrator = [nodes for cell, nodes in instances.values() if cell == "nilsa_int"]
     if len(integrator) != 1:
         raise BenchError(f"nilsa_mod holds {len(integrator)} nilsa_int instances, expected one")

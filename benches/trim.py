@@ -57,7 +57,9 @@ READOUTS = [name for name in OUTPUTS if not name.startswith("tm_")]
 
 # Transient settings, the second only after a 'timestep too small' stop
 TRIM_OPTIONS = ("method=gear reltol=1e-4 rshunt=1e12",
-                "method=trap reltol=1e-4 trtol=1 rshunt=1e12")
+                "method=trap reltol=1e-4 trtol=1 rshunt=1e12",
+                "method=gear reltol=5e-5 trtol=1 rshunt=1e12",
+                "method=trap reltol=5e-5 rshunt=1e12")
 
 
 def nominal_sum():
@@ -270,9 +272,9 @@ def main():
 
     # Run the trim
     # A PSP103 gate-current NaN can stop the run at a clock edge (see
-    # doc/notes/timestep-too-small.md). The trim is then rerun once from the
-    # start with trap in place of gear. Gear with trtol = 1 stopped at the same
-    # clock edge at slow, because the edge's breakpoints set the steps there.
+    # doc/notes/timestep-too-small.md). The trim is then rerun from the start
+    # with the next setting, each changing the method as well as the tolerance,
+    # because a rerun that changes only the step stops at the same clock edge.
     for attempt, options in enumerate(TRIM_OPTIONS):
         name = "trim" if attempt == 0 else f"trim_rerun{attempt}"
         try:

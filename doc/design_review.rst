@@ -322,7 +322,8 @@ which are still open and are listed in the README.
      - serious
      - Not removed. Each sine record now prints its harmonics and its SNDR without them. With the
        loop of doc/notes/sndr-margin.md the second harmonic is -77 dBc at tt, -69 dBc at slow and
-       -70 dBc at fast; its cause is not found.
+       -70 dBc at fast; its cause is not found. Codes 001, 010 and 011 at tt give 70.7, 74.1 and
+       68.5 dB (doc/notes/trim-window.md).
      - ``conversion`` prints ``hd2_dbc`` and ``sndr_without_harmonics_db``; ``make trimwindow``
        runs the codes either side at tt.
    * - J7
@@ -382,3 +383,26 @@ which are still open and are listed in the README.
      - minor
      - The grid restarts at every clock edge and the step matrices of four step lengths are kept.
      - ``seq_bench``.
+   * - K6
+     - With the resonator in place, the trim's RC deck with the section bypassed found no operating
+       point for one mismatch draw and fell back to a railed transient one (RC error 2.9e7 %).
+     - serious
+     - The RC deck keeps the bypass off and ties the resonator pair's far ends to the opposite
+       outputs, so the pair carries no current and the gain is the integrator's alone.
+     - ``trim`` at tt and its five mismatch samples; a power-up run of the whole modulator with
+       the pair is not built (``signoff/pending``).
+   * - K7
+     - The restart check read 95 uV against its 50 uV. A first-half run that stops at the middle
+       takes other time steps than the whole run and already differs from it by about 30 uV there,
+       and at reltol = 1e-4 the step control alone moves the integrator by up to about 60 uV.
+     - minor
+     - The second half restarts from the whole run's own state at the middle boundary, a triangle
+       source puts a time point on every boundary, and the check runs at reltol = 1e-5
+       (5.1 uV at tt).
+     - ``restart`` at tt.
+   * - K8
+     - The trim transient at slow stopped twice on the simulator's gate-current NaN.
+     - minor
+     - The trim is rerun with up to two more settings, each changing the method and the tolerance.
+     - ``trim`` at slow.
+

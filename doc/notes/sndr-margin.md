@@ -24,3 +24,5 @@ The NumPy copy of the equations also swept the resonator from 4 to 20 Rin, the u
 ## What is left
 
 The fast corner misses the 69 dB aim by 1.6 dB and the noiseless 71 dB by 2.2 dB. What remains there is quantisation noise with the passive pole at 4.7 kHz (rhigh at 105 C), about 31 uV of amplifier and resistor noise from 46.9 Hz, the comparator's 0.37 mV and about 26 uV of DAC reference noise. The levers are the DAC gate-filter pole (45 to 110 Hz), which lets the bias core's flicker through below it and sets the power-up time as well, an Ra whose value does not fall with temperature, and the amplifier's flicker noise.
+
+The resonator pair is a resistive path from the amplifier's outputs to its virtual grounds (through Ra and Rres). A path of that kind gives the amplifier a second DC state at slow, with both outputs at vss, in trim reset (`signoff/pending`). Every conversion record here starts from a state at rest, and no power-up run of the whole modulator has checked that it cannot enter that state. With the bypass on and the pair open, one mismatch draw of the trim's RC deck found no operating point and fell back to a railed transient one, so the RC deck now leaves the bypass off and ties the pair's far ends to the opposite outputs, where it carries no current.
