@@ -35,10 +35,17 @@ convert: setup $(REDUCED)
 	wait $$pid; status=$$?; cat $(CONVERT_OUT).txt; exit $$status
 
 # Run the measurement tests, then every sign-off check
+# The drawn cells' runs go beside the modulator's, whose long records set the time, and print afterwards.
 test: setup cosim layout
 	$(PYTHON) -m pytest -v tests/
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
-	signoff run signoff/nilsa.toml
+	@mkdir -p build/signoff
+	@pids=""; for cell in $(DRAWN); do \
+		signoff run signoff/$$cell.toml > build/signoff/$$cell.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run signoff/nilsa.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for cell in $(DRAWN); do echo "signoff run signoff/$$cell.toml"; cat build/signoff/$$cell.txt; done; \
+	exit $$status
 
 # Print the design review's own figures that no locked row judges
 review: setup

@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -381,6 +382,12 @@ def main(argv=None):
         return 0
     if args.dc is None:
         signal_hz = args.signal_bin * FS / args.clocks
+
+        # Start the model's figures for the same record beside the transient, which takes far longer
+        pool = ThreadPoolExecutor(max_workers=1)
+        companion = pool.submit(modelblocks.record_companion, "conversion", folder, header, netlist, vdd, code,
+                                args.clocks, args.skip, args.signal_bin)
+        pool.shutdown(wait=False)
         record = Record(folder, "sine", header, netlist, vdd, code, args.segment, 0.0, SINE_PEAK, signal_hz, args.duty)
         progress(f"sine of {SINE_PEAK} V peak at {signal_hz:.3f} Hz, {args.skip} + {args.clocks} clocks, "
                  f"clock high {100 * args.duty:.0f}% of the period")
@@ -417,9 +424,7 @@ def main(argv=None):
             print(f"hd{order}_dbc = {level:.2f}")
         print(f"sndr_without_harmonics_db = {without:.3f}")
         progress("the model's figures for the same tone, length and code at this corner")
-        companion = modelblocks.record_companion("conversion", folder, header, netlist, vdd, code, args.clocks,
-                                                 args.skip, args.signal_bin)
-        for name, value in companion.items():
+        for name, value in companion.result().items():
             print(f"{name} = {value:.3f}")
 
     clocks = sum(args.skip + args.clocks for _ in records)

@@ -22,7 +22,6 @@ AMPLITUDE = 0.25
 # Tones near 1, 2.5, 4 and 6 kHz, on prime bins of 65536 clocks
 SIGNAL_BINS = (67, 163, 257, 383)
 SEEDS = (1, 2, 3)
-FINE_STEPS = 256
 
 
 def progress(message):
@@ -59,15 +58,17 @@ def main(argv=None):
               for seed in SEEDS}
 
     # Run every tone over the seeds, and once without noise
+    # The loop filter is integrated exactly over each step, so the step only sets how finely
+    # the input sine is sampled (doc/notes/model-figures.md).
     def one(case):
-        bin_, seed, steps = case
+        bin_, seed = case
         noisy = seed is not None
-        name = f"tone{bin_}_" + (f"seed{seed}" if noisy else "noiseless") + ("" if steps == 64 else f"_steps{steps}")
+        name = f"tone{bin_}_" + (f"seed{seed}" if noisy else "noiseless")
         bits = modelblocks.run_model(folder, name, parameters, code, args.clocks, AMPLITUDE, tones[bin_],
-                                     seed=seed or 1, noise=noisy, dac_errors=errors.get(seed), steps=steps)
+                                     seed=seed or 1, noise=noisy, dac_errors=errors.get(seed))
         return case, bits
 
-    cases = [(bin_, seed, 64) for bin_ in SIGNAL_BINS for seed in SEEDS + (None,)]
+    cases = [(bin_, seed) for bin_ in SIGNAL_BINS for seed in SEEDS + (None,)]
     progress(f"{len(cases)} model runs of {args.clocks} clocks, code {code:03b}: tones at "
              + ", ".join(f"{frequency:.1f}" for frequency in tones.values())
              + f" Hz, seeds {', '.join(map(str, SEEDS))} and noiseless, {args.jobs} at a time")
@@ -76,25 +77,16 @@ def main(argv=None):
 
     per_tone, spread, noiseless = {}, {}, {}
     for bin_ in SIGNAL_BINS:
-        values = [sndr_db(results[(bin_, seed, 64)], fs, modelblocks.BAND_HZ, tones[bin_]) for seed in SEEDS]
+        values = [sndr_db(results[(bin_, seed)], fs, modelblocks.BAND_HZ, tones[bin_]) for seed in SEEDS]
         per_tone[bin_] = combined_db(values)
         spread[bin_] = (min(values), max(values))
-        noiseless[bin_] = sndr_db(results[(bin_, None, 64)], fs, modelblocks.BAND_HZ, tones[bin_])
+        noiseless[bin_] = sndr_db(results[(bin_, None)], fs, modelblocks.BAND_HZ, tones[bin_])
         progress(f"{tones[bin_]:.1f} Hz: {per_tone[bin_]:.2f} dB over the seeds ({spread[bin_][0]:.2f} to "
                  f"{spread[bin_][1]:.2f}), {noiseless[bin_]:.2f} dB noiseless")
     worst = min(SIGNAL_BINS, key=lambda bin_: per_tone[bin_])
 
-    # Repeat the worst tone at a step four times finer
-    # The loop filter is integrated exactly over each step, so the step only sets how
-    # finely the input is sampled, and the change is the loop's own spread.
-    progress(f"worst tone {tones[worst]:.1f} Hz again at T/{FINE_STEPS}")
-    fine_cases = [(worst, seed, FINE_STEPS) for seed in SEEDS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        fine = dict(pool.map(one, fine_cases))
-    fine_db = combined_db([sndr_db(fine[case], fs, modelblocks.BAND_HZ, tones[worst]) for case in fine_cases])
-
     # DAC noise as the loop sees it, steered by the noiseless bitstream of the worst tone
-    steered = [modelblocks.in_band_rms(errors[seed][:args.clocks], 2.0 * results[(worst, None, 64)] - 1.0)
+    steered = [modelblocks.in_band_rms(errors[seed][:args.clocks], 2.0 * results[(worst, None)] - 1.0)
                for seed in SEEDS]
     dac_noise_uv = math.sqrt(float(np.mean(np.square(steered)))) * parameters["FULL_SCALE"] * 1e6
 
@@ -117,8 +109,6 @@ def main(argv=None):
         print(f"sndr_{tag}_seed_max_db = {spread[bin_][1]:.3f}")
         print(f"sqnr_{tag}_db = {noiseless[bin_]:.3f}")
     print(f"worst_tone_hz = {tones[worst]:.2f}")
-    print(f"sndr_fine_step_db = {fine_db:.3f}")
-    print(f"step_change_db = {fine_db - per_tone[worst]:.3f}")
     print(f"sqnr_db = {min(noiseless.values()):.3f}")
     print(f"sndr_db = {per_tone[worst]:.3f}")
     return 0

@@ -306,7 +306,8 @@ which are still open and are listed in the README.
      - minor
      - The model integrates its linear network exactly over each step; the step only samples the
        input.
-     - ``model_sndr`` repeats the worst tone at T/256 and prints ``step_change_db``.
+     - The worst tone rerun at T/256 moved by -0.06 to -0.22 dB in a clean-clone CI run of
+       ``model_sndr`` (doc/notes/model-figures.md).
    * - J5
      - A 2048-clock record has 7 noise bins; chunks of one model record spread with an sd of 2.9 dB,
        so a transistor record of 66.6 dB could not tell 66 from 69 dB.
@@ -359,8 +360,8 @@ which are still open and are listed in the README.
      - The pin goes to ``vdd`` (doc/notes/bench-code-node.md).
      - ``loop_stb``, ``amp_ac``, ``cmfb_stb``, ``amp_swing``.
    * - K2
-     - With the resonator and a larger Cp the model still gives 67.4 dB at fast against the 69 dB
-       aimed at, and the transistor record at slow 66.6 dB.
+     - With the resonator and a larger Cp the model still gives 67.6 dB at fast and 68.2 dB at slow
+       against the 69 dB aimed at, and the transistor record at slow 66.6 dB.
      - serious
      - Three attempts are recorded in doc/notes/sndr-margin.md; the fast corner is held by the passive
        pole at 4.7 kHz and by the DAC's reference noise below 1 kHz.

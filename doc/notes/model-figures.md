@@ -11,7 +11,7 @@ The model's SNDR at fast was 66.20 dB with one seed and one tone (953 Hz), 0.2 d
 | step not converged | The array and Cp were integrated by forward Euler at T/64. The SQNR at fast was 67.6 to 67.7 dB at T/256 against 67.8 to 68.4 dB at T/64. | The model integrates its linear network exactly over each step (the matrix exponential of the three states, kept for the few step lengths that repeat). The step now only sets how finely the input sine is sampled. |
 | one tone, one seed | The 953 Hz tone is the kindest at fast (noiseless 68.4 dB against 65.9 to 67.1 dB at 1.5 to 6 kHz), and eight seeds of the same run spread from 65.77 to 66.70 dB. | `model_sndr` runs four tones (1047, 2547, 4016 and 5984 Hz) over three fixed seeds each and once without noise. `sndr_db` is the worst tone's SNDR from its noise power summed over the seeds, and each tone's figure and seed spread are printed beside it. |
 
-The step is still checked. `model_sndr` repeats the worst tone at T/256 over the same seeds and prints `sndr_fine_step_db` and `step_change_db`. Because the integration is exact, that change is the spread of a single-bit loop under a slightly different input sampling, and it was 0.1 to 0.4 dB in the runs of this note, the same size as the spread between seeds.
+The step was checked once more on the kept loop: the worst tone rerun at T/256 over the same three seeds moved the SNDR by -0.06, -0.22 and -0.09 dB at tt, slow and fast (`model_sndr` of a clean-clone CI run, which then still held that rerun). Because the integration is exact, that change is the spread of a single-bit loop under a slightly different input sampling, the same size as the spread between seeds. The bench no longer repeats it, which saves a second Verilator build and three runs at every corner.
 
 ## Model speed
 

@@ -17,12 +17,12 @@ The first column names each loop. Figures are `sndr_db` (worst of four tones, no
 | previous loop, figures as corrected | 68.1 | 68.1 | 66.6 | worst of four tones over two seeds, white DAC noise only, from a NumPy copy of the model's equations that is not kept in the project |
 | 1. resonator 4.0 Mohm, Cp 18 pF, Rb 40 kohm | 68.68 (71.00) | 68.24 (70.07) | 67.08 (68.77) | in brackets the noiseless SQNR |
 | 2. attempt 1 with Cp switched by the capacitor code as the array is | not run | failed | failed | the comparator bench decided the judged +1 mV input the wrong way at fast and settled too slowly at slow, so this variant was dropped without a diagnosis |
-| 3. attempt 1 with the bias mirrors four times larger | 68.98 (70.85) | 68.38 (69.22) | 67.43 (68.83) | the loop that is kept |
+| 3. attempt 1 with the bias mirrors four times larger | 69.06 (71.37) | 68.18 (69.88) | 67.56 (68.77) | the loop that is kept, from the clean-clone CI run of the model with its grid restarted at each clock edge |
 
 The NumPy copy of the equations also swept the resonator from 4 to 20 Rin, the unloaded tau_p from 1 to 3 times and Rb Cp from 1 to 1.3 times, noiseless and with noise. No point of that grid held 69 dB with noise at every corner. A larger Cp lowers the pole but also the signal at the comparator, whose noise then costs more (tau_p twice the previous one gave 67.3 to 67.5 dB at every corner). An rppd resonator, whose ratio to Rin would not move with temperature, gained about 0.8 dB noiseless at fast and lost about 0.4 dB at slow, and it was not built, because six times the body area would sit on the virtual grounds, where the loop's phase margin at fast has 5.7 degrees to spare on the schematic bench (60.7 against 55).
 
 ## What is left
 
-The fast corner misses the 69 dB aim by 1.6 dB and the noiseless 71 dB by 2.2 dB. What remains there is quantisation noise with the passive pole at 4.7 kHz (rhigh at 105 C), about 31 uV of amplifier and resistor noise from 46.9 Hz, the comparator's 0.37 mV and about 26 uV of DAC reference noise. The levers are the DAC gate-filter pole (45 to 110 Hz), which lets the bias core's flicker through below it and sets the power-up time as well, an Ra whose value does not fall with temperature, and the amplifier's flicker noise.
+The aim is met at tt only. The fast corner misses the 69 dB aim by 1.4 dB and the noiseless 71 dB by 2.2 dB, and slow misses them by 0.8 and 1.1 dB. What remains there is quantisation noise with the passive pole at 4.7 kHz (rhigh at 105 C), about 31 uV of amplifier and resistor noise from 46.9 Hz, the comparator's 0.37 mV and about 26 uV of DAC reference noise. The levers are the DAC gate-filter pole (45 to 110 Hz), which lets the bias core's flicker through below it and sets the power-up time as well, an Ra whose value does not fall with temperature, and the amplifier's flicker noise.
 
 The resonator pair is a resistive path from the amplifier's outputs to its virtual grounds (through Ra and Rres). A path of that kind gives the amplifier a second DC state at slow, with both outputs at vss, in trim reset (`signoff/pending`). Every conversion record here starts from a state at rest, and no power-up run of the whole modulator has checked that it cannot enter that state. With the bypass on and the pair open, one mismatch draw of the trim's RC deck found no operating point and fell back to a railed transient one, so the RC deck now leaves the bypass off and ties the pair's far ends to the opposite outputs, where it carries no current.
