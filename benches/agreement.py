@@ -3,6 +3,7 @@
 
 import argparse
 import itertools
+import os
 import sys
 from pathlib import Path
 
@@ -243,6 +244,9 @@ def dac_full_scale(folder, header, netlist, vdd, code):
 def main(argv=None):
     from nilsa_measure.bitstream import sample_bits
     from nilsa_measure.sndr import balanced_full_scale, density, full_scale, window_density
+
+    # Yield the cores to the conversion records, whose length sets the time of a whole sign-off run
+    os.nice(5)
 
     parser = argparse.ArgumentParser(prog="agreement")
     parser.add_argument("--clocks", type=int, default=CLOCKS)

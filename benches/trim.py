@@ -252,6 +252,9 @@ def print_error_terms(trim_readouts, rc, code, count_pos, count_neg, s_nom):
 
 
 def main():
+    # Yield the cores to the conversion records, whose length sets the time of a whole sign-off run
+    os.nice(5)
+
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")

@@ -12,7 +12,7 @@ come from building the model and the sequencer's bench and flow. Rows J1 to J8, 
 a review of the landed design, run on a clean clone and on cases that no bench ran, and carry the
 same numbers as that review. Rows K1 to K5 come from the work that answered them. The landed
 design's review also found J9 to J16, on power-up, trim reset, corners, extraction and layout,
-which are still open and are listed in the README.
+which are still open and are listed in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,11 @@ which are still open and are listed in the README.
      - Quantisation noise was budgeted from 6.02N + 1.76 with a step of FS. With levels of +-FS it is
        39 uV ideal and 42 to 48 uV with the passive pole, so the stretch row fails on quantisation.
      - serious
-     - Noise budget corrected. The passive pole sits near 2.5 kHz at typical.
-     - ``model_sndr`` prints the noiseless ``sqnr_db`` beside ``sndr_db`` at each corner.
+     - Noise budget corrected. The passive pole sits near 2.5 kHz at typical. The 39 uV of the
+       linear formula is itself optimistic for a single-bit quantiser: an ideal loop gives 69.4 to
+       70.6 dB at -6 dBFS by the project's own SNDR conventions, about 56 uV.
+     - ``model_sndr`` prints the noiseless ``sqnr_db`` beside ``sndr_db`` at each corner;
+       ``tests/test_measure.py`` runs the ideal loop.
    * - F3
      - Both DAC halves mirror one bias core. Its wideband noise multiplies the +-1 bitstream and folds
        into the band at full size, 21 to 45 uV against 12 uV budgeted.

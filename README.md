@@ -19,34 +19,34 @@ Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, model with noise from .noise | at least 66 dB | 66.2 dB | fast | met (model); 68.0 dB at tt, 68.3 dB at slow |
-| SNDR, stretch (printed only) | at least 72 dB | 66.2 dB | fast | missed (model) |
-| model against transistors, density at 0 and +-0.25 V | at most 2% FS | 0.78% FS | fast | met (model and extracted core) |
-| amplifier DC gain with its load | at least 60 dB | 70.6 dB | fast | met (extracted) |
-| integrator loop phase margin | at least 55 deg | 65.8 deg | fast | met (extracted) |
-| loop margin with 0.5 pF more on each virtual ground (project row) | at least 45 deg | 60.5 deg | fast | met (extracted) |
-| CMFB loop phase margin | at least 55 deg | 63.3 deg | slow | met (extracted) |
+| SNDR at -6 dBFS, model with noise from .noise, worst of four tones over three seeds | at least 66 dB | 67.56 dB | fast | met (model); 69.06 dB at tt, 68.18 dB at slow |
+| SNDR, stretch (printed only) | at least 72 dB | 67.56 dB | fast | missed (model) |
+| model against transistors, density at 0 and +-0.25 V | at most 2% FS | 0.0% FS | every corner | met (model and extracted core) |
+| amplifier DC gain with its load | at least 60 dB | 70.2 dB | fast | met (extracted) |
+| integrator loop phase margin | at least 55 deg | 60.4 deg | fast | met (extracted) |
+| loop margin with 0.5 pF more on each virtual ground (project row) | at least 45 deg | 55.4 deg | fast | met (extracted) |
+| CMFB loop phase margin | at least 55 deg | 63.4 deg | slow | met (extracted) |
 | comparator, 1 mV resolved after an opposite decision | at most 100 ns | 3.6 ns | slow | met (extracted) |
 | comparator input noise, .noise estimate (project row) | at most 0.3 mV | 0.20 mV | slow | met (extracted) |
-| supply current, running | at most 50 uA | 34.7 uA | tt | met (extracted core) |
-| bias and DAC start-up, 90% | at most 20 us | 17.3 us | slow | met (schematic) |
-| SNDR, long record (2560 clocks) | at least 66 dB | 70.4 dB | tt | met (extracted core) |
-| SNDR, sine record (2048 clocks) | at least 66 dB | 66.6 dB | tt | met (extracted core); 71.5 dB at slow, 70.3 dB at fast |
+| supply current, running | at most 50 uA | 34.0 uA | tt | met (extracted core) |
+| bias and DAC start-up, 90% | at most 20 us | 17.5 us | slow | met (schematic) |
+| SNDR, long record (2560 clocks) | at least 66 dB | 70.1 dB | tt | met (extracted core) |
+| SNDR, sine record (2048 clocks) | at least 66 dB | 66.6 dB | slow | met (extracted core); 74.1 dB at tt, 69.8 dB at fast |
 | RC error after trim | at most 15% | 2.5% | slow | met (extracted core) |
-| RC error after trim, 5 mismatch samples | at most 15% | 1.35% | tt | met (extracted core) |
-| full scale (project row) | 0.465 to 0.535 V | 0.533 V | fast | met (extracted core); 0.508 V at tt, 0.500 V at slow |
-| full scale of the model (project row) | 0.465 to 0.535 V | 0.528 V | fast | met (model) |
-| amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.3 dB | fast | met (extracted) |
+| RC error after trim, 5 mismatch samples | at most 15% | 1.36% | tt | met (extracted core) |
+| full scale, densities corrected by the array's charge (project row) | 0.465 to 0.535 V | 0.517 V | fast | met (extracted core); 0.498 V at tt, 0.499 V at slow |
+| full scale of the model (project row) | 0.465 to 0.535 V | 0.515 V | fast | met (model) |
+| amplifier gain at 0.4 V per side (project row) | at least 60 dB | 67.0 dB | fast | met (extracted) |
 | trim ladder Vbig/Vs error against 35 (project row) | at most 0.3% | 0.021% | slow | met (schematic) |
-| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 26.9 uV | tt | met (extracted core) |
+| restart of a segmented record (project rows) | no bit differs, at most 50 uV | 0 bits, 5.1 uV | tt | met (extracted core) |
 | sequencer bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | met (Icarus, around the model) |
 | sequencer flow: violations, setup slack at slow, hold slack at fast, 5% derate | 0, at least 0, at least 0 | 0, 465.8 ns, 0.116 ns | | met (OpenROAD, sg13g2_stdcell) |
 
 The four planted faults are caught: a grounded start-up kick (`bias_startup`), a DAC reference fed at 1.5 times its current (`model_full_scale`), an array unit on the wrong code bit in the layout (LVS of `nilsa_intrc`) and a slip in the sequencer's code select (`seq_bench`). The datasheet, `doc/datasheet.md`, gives every figure with its run and the model's equations.
 
-Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.22, 0.23 and 0.27 V per side. The short records are fragile: the width of the DAC's steering switches alone moved the sine record at fast from 62.1 to 70.3 dB (doc/notes/dac-switch-width.md), and the sine record at tt now meets its row by 0.6 dB, the full scale at fast by 0.3%. The DAC noise is 20.3, 17.2 and 24.7 uV at tt, slow and fast (schematic, .noise estimate), over the 20 uV aimed at. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far.
+Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.22, 0.22 and 0.25 V per side. Beside each transistor record the bench prints its harmonics and the model's figures for the same tone, length and code, because a 2048-clock record scatters: 32 chunks of that length cut from one model record with noise spread with an sd of 1.9 to 2.9 dB. The sine record at slow meets its row by 0.6 dB and is held back by its second harmonic (-68.7 dBc, 70.6 dB without it), whose cause is not found (doc/notes/trim-window.md). The model misses the 69 dB aimed at by 0.8 dB at slow and 1.4 dB at fast (doc/notes/sndr-margin.md). The DAC noise that the loop sees is 24.8 to 25.9 uV (schematic, .noise estimate), over the 20 uV aimed at. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far. These findings of the landed design's review are not worked yet: the DAC's fast-start timer releases early on a slow supply ramp (a 1 ms ramp leaves the source current 10 to 19 ms from settled), the trim reset's second DC state, the bias's CTAT branch in triode at the hot corner, the input pair's headroom at slow and the amplifier's swing at ss, 1.08 V, 105 C, the reduced extraction's capacitance and the array's bit-0 placement, and the CI's CPU over 4 hours.
 
-The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.85 to 0.90 s of CPU with the whole machine loaded. The last clean-clone CI run took 2498 s on 8 cores, within the 45 minutes, and its processes used 254 minutes of CPU, over the 4 hours that the plan allows. The longest bench, `conversion_long`, took 2312 s, and the new `agreement` bench (three 288-clock transistor records at each corner) about 810 s at each corner.
+The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.88 to 1.01 s of CPU with the whole machine loaded. The last clean-clone CI run took 2738 s on 8 cores, just over the 45 minutes aimed at, and its processes used 280 minutes of CPU, over the 4 hours that the plan allows. The longest bench, `conversion_long`, took 2576 s, and `agreement` 830 to 900 s at each corner.
 
 ## Layout
 

@@ -62,41 +62,49 @@ Offset is quoted before trim. The trim corrects only the RC product.
 
 Each figure names the run that made it, and whether it comes from the model, the schematic or the extracted layout. nilsa_amp, nilsa_intrc and nilsa_comp are simulated from their extracted layouts (capacitance only), and the other blocks from their schematics, so a whole-modulator figure is marked "extracted core". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 105 C, best-case passives).
 
-Every figure below comes from one clean-clone CI run of `signoff run signoff/nilsa.toml` (2498 s on 8 cores), unless the row names another run.
+Every figure below comes from one clean-clone CI run of `signoff run signoff/nilsa.toml` (2738 s on 8 cores), unless the row names another run.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in 8 kHz, with noise | at least 66 dB | 68.0 | 68.3 | 66.2 | model, `model_sndr`, 65536 clocks, noise an estimate from .noise |
-| SQNR at -6 dBFS, noiseless | | 69.9 | 70.2 | 68.4 | model, `model_sndr` |
-| SNDR, long record, 2560 clocks | at least 66 dB | 70.4 | | | extracted core, `conversion_long`, noiseless |
-| SNDR, sine record, 2048 clocks | at least 66 dB | 66.6 | 71.5 | 70.3 | extracted core, `conversion`, noiseless |
-| full scale, differential peak | 0.465 to 0.535 V | 0.508 | 0.500 | 0.533 | extracted core, `agreement` |
-| full scale of the model | 0.465 to 0.535 V | 0.505 | 0.499 | 0.528 | model, `model_sndr` |
-| density error, model against transistors, at 0 and +-0.25 V | at most 2% FS | 0.0 | 0.0 | 0.78 | model and extracted core, `agreement`, 256 clocks |
+| SNDR at -6 dBFS in 8 kHz, with noise, worst of four tones | at least 66 dB | 69.06 | 68.18 | 67.56 | model, `model_sndr`, 65536 clocks, tones at 1047, 2547, 4016 and 5984 Hz, noise power summed over three seeds, noise an estimate from .noise |
+| the same, each tone | | 69.20, 69.06, 69.27, 69.47 | 68.56, 68.18, 68.84, 69.01 | 67.62, 67.56, 67.92, 67.63 | model, `model_sndr` |
+| SQNR at -6 dBFS, noiseless, worst of four tones | | 71.37 | 69.88 | 68.77 | model, `model_sndr` |
+| SNDR, long record, 2560 clocks | at least 66 dB | 70.1 | | | extracted core, `conversion_long`, noiseless; model for the same record 73.4 dB noiseless, 70.0 dB mean (sd 1.6 dB) over 32 noisy chunks |
+| SNDR, sine record, 2048 clocks | at least 66 dB | 74.1 | 66.6 | 69.8 | extracted core, `conversion`, noiseless |
+| the same without its harmonics, and its second harmonic | | 77.0, -77.2 dBc | 70.6, -68.7 dBc | 79.8, -70.2 dBc | extracted core, `conversion` |
+| model for the same record, noiseless | | 77.7 | 69.4 | 70.5 | model, `conversion` |
+| model over 32 chunks of 2048 clocks with noise, mean and sd | | 70.4, 2.2 | 69.6, 2.9 | 70.0, 1.9 | model, `conversion` |
+| full scale, differential peak, densities corrected by the array's charge | 0.465 to 0.535 V | 0.4984 | 0.4991 | 0.5168 | extracted core, `agreement` |
+| full scale from the densities alone, 256 clocks | | 0.5000 | 0.5000 | 0.5161 | extracted core, `agreement` |
+| full scale from the DAC currents times Rin | | 0.4967 | 0.4968 | 0.5143 | extracted core, `agreement`, operating point |
+| full scale of the model | 0.465 to 0.535 V | 0.4968 | 0.4969 | 0.5147 | model, `model_sndr` |
+| density error, model against transistors, at 0 and +-0.25 V | at most 2% FS | 0.0 | 0.0 | 0.0 | model and extracted core, `agreement`, 256 clocks |
 | offset before trim | | 0.0 mV | 0.0 mV | 0.0 mV | extracted core, `agreement`, nominal devices, within one bit in 256 |
-| amplifier DC gain with its load | at least 60 dB | 72.8 | 73.7 | 70.6 | extracted, `amp_ac` |
-| amplifier gain at 0.4 V per side | at least 60 dB | 69.3 | 69.2 | 67.3 | extracted, `amp_swing` |
-| integrator loop phase margin | at least 55 deg | 68.4 | 70.5 | 65.8 | extracted, `loop_stb` |
-| the same with 0.5 pF more on each virtual ground | at least 45 deg | 62.6 | 64.4 | 60.5 | extracted, `loop_stb` |
-| CMFB loop phase margin | at least 55 deg | 66.6 | 63.3 | 72.0 | extracted, `cmfb_stb` |
+| amplifier DC gain with its load | at least 60 dB | 72.5 | 73.5 | 70.2 | extracted, `amp_ac` |
+| amplifier gain at 0.4 V per side | at least 60 dB | 69.1 | 69.0 | 67.0 | extracted, `amp_swing` |
+| integrator loop phase margin | at least 55 deg | 62.8 | 65.3 | 60.4 | extracted, `loop_stb`, array at code 010 |
+| the same with 0.5 pF more on each virtual ground | at least 45 deg | 57.4 | 59.5 | 55.4 | extracted, `loop_stb` |
+| CMFB loop phase margin | at least 55 deg | 66.8 | 63.4 | 72.3 | extracted, `cmfb_stb` |
 | comparator, 1 mV after an opposite 50 mV decision | at most 100 ns | | 3.6 ns | | extracted, `comparator` |
 | comparator input noise | at most 0.3 mV | 0.28 | 0.20 | 0.37 | extracted, `passive_ac` at slow (its row) and `model_sndr`'s run of it at tt and fast, .noise estimate |
-| supply current, running | at most 50 uA | 34.7 uA | | | extracted core, `supply` |
-| bias and DAC current to 90% after a supply ramp | at most 20 us | 13.8 | 17.3 | 10.4 | schematic, `startup` |
-| RC error after trim | at most 15% | 1.30 | 2.54 | 0.37 | extracted core with the sequencer in d_cosim, `trim` |
-| RC error after trim, 5 mismatch samples | at most 15% | 1.28 to 1.35 | | | extracted core, `trim` |
+| passive pole, zero and gain, loaded by the resonator pair | | 2.64 kHz, 113 kHz, 0.60 | 1.66 kHz, 92 kHz, 0.60 | 4.68 kHz, 138 kHz, 0.60 | schematic, `model_sndr`'s run of `passive_ac` |
+| supply current, running | at most 50 uA | 34.0 uA | | | extracted core, `supply` |
+| bias and DAC current to 90% after a supply ramp | at most 20 us | 14.2 | 17.5 | 11.0 | schematic, `startup` |
+| RC error after trim | at most 15% | 1.32 | 2.52 | 0.35 | extracted core with the sequencer in d_cosim, `trim` |
+| RC error after trim, 5 mismatch samples | at most 15% | up to 1.36 | | | extracted core, `trim` |
 | RC at code 010 against nominal | | +1.3% | +21.4% | -16.6% | extracted core, `conversion` |
 | trim code | | 010 | 001 | 011 | extracted core, `conversion` and `trim` |
 | trim ladder Vbig/Vs error against 35 | at most 0.3% | 0.002 | 0.021 | 0.014 | schematic, `trimref` |
-| DAC noise, 1 to 8 kHz plus folded part | 20 uV aimed at | 20.3 | 17.2 | 24.7 | schematic, `model_sndr`'s run of `dac_noise`, .noise estimate |
-| DAC noise, 10 Hz to 8 kHz plus folded part | | 105 | 85 | 142 | schematic, the same run |
-| amplifier, resistor and passive noise from 46.9 Hz to 8 kHz | | 26.2 | 25.0 | 28.3 | extracted core, `model_sndr`, .noise estimate, uV |
-| integrator output peak per side, sine record | | 0.23 V | 0.22 V | 0.27 V | extracted core, `conversion` |
-| bits that differ after a restart, deviation | 0, at most 50 uV | 0, 26.9 uV | | | extracted core, `restart` |
+| DAC noise as the loop sees it, steered by the bit | 20 uV aimed at | 24.8 | 25.9 | 25.6 | schematic, `model_sndr`, .noise estimate, uV |
+| DAC white floor in band, once | | 8.6 | 8.0 | 9.2 | schematic, `model_sndr`'s run of `dac_noise`, uV |
+| DAC noise at a static bit, 46.9 Hz to 8 kHz | | 38.8 | 38.2 | 48.2 | schematic, the same run, uV |
+| amplifier, resistor, passive and resonator noise from 46.9 Hz to 8 kHz | | 28.0 | 26.4 | 31.1 | extracted core, `model_sndr`, .noise estimate, uV |
+| integrator output peak per side, sine record | | 0.22 V | 0.22 V | 0.25 V | extracted core, `conversion` |
+| bits that differ after a restart, deviation | 0, at most 50 uV | 0, 5.1 uV | | | extracted core, `restart`, reltol = 1e-5 |
 
-The stretch row, 72 dB from the model, is missed at every corner (66.2 dB at fast). The sine record at tt and the full scale at fast meet their rows by only 0.6 dB and 0.3%. A transistor record of 2048 clocks moves by more than 1 dB with small changes of the circuit, as the four DAC variants of doc/notes/dac-switch-width.md show.
+The stretch row, 72 dB from the model, is missed at every corner (67.6 dB at fast). The sine record at slow meets its row by 0.6 dB, held back by its second harmonic. A transistor record of 2048 clocks is one draw from a wide spread, as the model's chunks show, and it moves by more than 1 dB with small changes of the circuit (doc/notes/dac-switch-width.md). `make trimwindow` runs the record at tt at the codes either side of the trimmed one: 70.7 dB at 001 and 68.5 dB at 011 (doc/notes/trim-window.md).
 
-The noise of the clocked loop is an estimate from .noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so `model_sndr` takes the input-referred noise of the amplifier, the resistors and the passive section, the DAC current noise and the comparator's input noise from .noise runs of the blocks and applies each to the model as seeded noise of the same power in the band. The transistor SNDR figures are noiseless.
+The noise of the clocked loop is an estimate from .noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so `model_sndr` takes the input-referred noise of the amplifier, the resistors, the passive section and the resonator, and the comparator's input noise, from .noise runs of the blocks and applies each to the model as seeded noise of the same power in the band. The DAC's error is drawn from the shape of its .noise spectrum and multiplied into its level, so the bit steers it. The transistor SNDR figures are noiseless.
 
 ## Model
 
@@ -157,7 +165,7 @@ The bitstream spectrum of the long transistor record at tt, 2560 clocks (extract
 
 ![SNDR against input level](images/sndr_level.png)
 
-SNDR against input level at 953 Hz, from the model at tt with its noise (model, `make sweeps`). The peak lies near -3 dBFS, and at 0 dBFS the SNDR falls to about 43 dB.
+SNDR against input level at 953 Hz, from the model at tt with its noise (model, `make sweeps`). The peak lies near -2 dBFS (71.3 dB), and at 0 dBFS the SNDR falls to about 43 dB.
 
 ![SNDR against input frequency](images/sndr_frequency.png)
 
@@ -173,8 +181,8 @@ The drawn integrator network: the common-centroid MIM array with its dummy ring,
 
 ## Limitations
 
-- The DAC noise is 20.3, 17.2 and 24.7 uV in band at tt, slow and fast (schematic, .noise estimate), over the 20 uV aimed at, and 86 to 142 uV from 10 Hz, where its flicker noise acts on the signal as a gain error. Its floor is the 4kT/R of the sink and source degeneration within vdd/2 of headroom (doc/notes/dac-flicker-noise.md).
-- The stretch SNDR of 72 dB is not reached. Ideal second-order quantisation at OSR 64 already leaves 39 uV against the 44 uV that 72 dB allows.
-- The model's noiseless SQNR lies above the transistor records, most at fast, because it holds no charge injection of the DAC switches and no distortion of the amplifier (doc/notes/dac-switch-width.md).
+- The DAC noise as the loop sees it is 24.8 to 25.9 uV (schematic, .noise estimate), over the 20 uV aimed at. Its white floor is 8.0 to 9.2 uV, and the rest is the bias core's flicker below the DAC gate filter's pole, which the bit steers onto the signal as a gain error (doc/notes/dac-flicker-noise.md).
+- The stretch SNDR of 72 dB is not reached (67.6 dB at fast, model). An ideal (1 - z^-1)^2 single-bit loop at -6 dBFS gives 69.4 to 70.6 dB over 50 seeds in the measurement tests (`tests/test_measure.py`), about 56 uV of quantisation noise against the 44 uV that 72 dB allows, so 72 dB needs noise-transfer zeros in the band. The resonator pair puts them there, but the lossy passive section damps them, its pole reaches 4.7 kHz at fast, and the loop's thermal and DAC noise add about 45 uV (doc/notes/sndr-margin.md).
+- The model holds no charge injection of the DAC switches and no distortion of the amplifier, so it cannot show the transistors' second harmonic (-68.7 dBc at slow). A single noiseless 2048-clock record can stand above or below the model's figure for the same record (74.1 against 77.7 dB at tt, 66.6 against 69.4 dB at slow, 69.8 against 70.5 dB at fast).
 - The trim's reset loop has a second DC state at slow, with both amplifier outputs at vss, that no start-up run has checked yet.
 - At ss with fast passives, the integrator and CMFB loop margins could not be measured, because those runs find no operating point (doc/notes/corner-crossings.md).
