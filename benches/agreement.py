@@ -262,12 +262,11 @@ def main(argv=None):
     progress(f"corner {environment('SIGNOFF_CORNER')}, vdd {vdd} V")
 
     # Size the model from the corner's block runs
-    parameters, code, _ = modelblocks.block_parameters("agreement", folder, header, netlist, vdd)
+    parameters, code, figures = modelblocks.block_parameters("agreement", folder, header, netlist, vdd)
 
-    # Measure Rin*C at the records' code
-    # C scales with the active units, and the AC run at code 010 gives Rin*C(010).
-    values = spicerun.run_checked(folder, "rc_balance", spicerun.integrator_rc_deck(header, netlist, 0b010))
-    rc010 = spicerun.rc_from_gain(require(values, "gain", "rc_balance"))
+    # Take Rin*C at the records' code
+    # C scales with the active units, and the block runs' AC run at code 010 gives Rin*C(010).
+    rc010 = figures["rc010_us"] * 1e-6
     units = array_units(netlist)
     active = active_units(units, code)
     rc = rc010 * sum(active.values()) / sum(active_units(units, 0b010).values())
@@ -294,8 +293,8 @@ def main(argv=None):
         transistor_bits = bits[args.skip - origin:]
         records[level] = (record, bits, dac_lead(rows, vdd))
         progress(f"model at {level:+.3f} V")
-        model_bits = modelblocks.run_model(folder, f"model_{name}", modelblocks.silent(parameters), code, total,
-                                           level=level)[args.skip:]
+        model_bits = modelblocks.run_model(folder, f"model_{name}", parameters, code, total, level=level,
+                                           noise=False)[args.skip:]
         densities[level] = (density(transistor_bits), density(model_bits))
         progress(f"density at {level:+.3f} V: transistors {densities[level][0]:+.5f}, model {densities[level][1]:+.5f}")
 

@@ -257,20 +257,15 @@ def noise_deck(header, netlist):
     return spicerun.integrator_rc_deck(header, netlist, 0b010, NOISE_CONTROL, resonator=True)
 
 
-def silent(parameters):
-    """The same parameters with every noise source off."""
-    return parameters | {"COMP_NOISE": 0.0, "INPUT_NOISE": 0.0}
-
-
 _build_locks = {}
 _locks_guard = threading.Lock()
 
 
-def build_model(folder, parameters, code, steps=64):
+def build_model(folder, parameters, code):
     """Verilator build of the model and its testbench for one parameter set, made once."""
     lines = [f".{key}({value!r})" for key, value in parameters.items()]
     text = ",\n".join(lines) + "\n"
-    key = hashlib.sha1(f"{text}{code}{steps}".encode()).hexdigest()[:12]
+    key = hashlib.sha1(f"{text}{code}".encode()).hexdigest()[:12]
     work = folder / f"model_build_{key}"
     with _locks_guard:
         lock = _build_locks.setdefault(work, threading.Lock())
@@ -280,7 +275,7 @@ def build_model(folder, parameters, code, steps=64):
             work.mkdir(parents=True, exist_ok=True)
             (work / "model_parameters.svh").write_text(text)
             command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
-                       "-I" + str(work), "--top-module", "model_tb", f"-GCODE={code}", f"-GSTEPS={steps}",
+                       "-I" + str(work), "--top-module", "model_tb", f"-GCODE={code}",
                        "-Mdir", str(work / "obj"), "-o", str(binary), str(MODEL), str(TESTBENCH)]
             result = subprocess.run(command, capture_output=True, text=True, env=os.environ | {"MAKEFLAGS": ""})
             if result.returncode != 0 or not binary.is_file():
@@ -290,12 +285,12 @@ def build_model(folder, parameters, code, steps=64):
 
 
 def run_model(folder, name, parameters, code, clocks, amplitude=0.0, frequency_hz=0.0, level=0.0, seed=1,
-              noise=True, dac_errors=None, steps=64):
+              noise=True, dac_errors=None):
     """Run the model and return its bitstream, one bit a clock.
 
     dac_errors holds the DAC's relative error for each clock; without it the DAC is quiet.
     """
-    binary = build_model(folder, parameters, code, steps)
+    binary = build_model(folder, parameters, code)
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     arguments = [str(binary), f"+clocks={clocks}", f"+amplitude={amplitude!r}", f"+frequency={frequency_hz!r}",
@@ -334,18 +329,18 @@ def record_companion(bench, folder, header, netlist, vdd, code, clocks, skip, si
                         f"the model runs at {code:03b}")
     fs = 1 / PERIOD
     frequency = signal_bin * fs / clocks
-    quiet = silent(parameters)
-    bits = run_model(folder / "model_blocks", "same_record", quiet, code, skip + clocks, AMPLITUDE,
-                     frequency, noise=False)[skip:]
-    figures = {"model_same_record_db": sndr_db(bits, fs, BAND_HZ, frequency)}
-    progress(bench, f"model, same record: {figures['model_same_record_db']:.2f} dB noiseless")
-    for name, values, noisy in (("noiseless", quiet, False), ("noisy", parameters, True)):
+    # The noiseless record's first chunk is the same record as the transistors', since it starts alike
+    figures = {}
+    for name, noisy in (("noiseless", False), ("noisy", True)):
         length = skip + chunks * clocks
         errors = synthesise_errors(dac["frequency"], dac["density"], length + 1, 1001) if noisy else None
-        long_bits = run_model(folder / "model_blocks", f"chunks_{name}", values, code, length,
+        long_bits = run_model(folder / "model_blocks", f"chunks_{name}", parameters, code, length,
                               AMPLITUDE, frequency, noise=noisy, dac_errors=errors)[skip:]
         spread = [sndr_db(long_bits[index * clocks:(index + 1) * clocks], fs, BAND_HZ, frequency)
                   for index in range(chunks)]
+        if not noisy:
+            figures["model_same_record_db"] = spread[0]
+            progress(bench, f"model, same record: {spread[0]:.2f} dB noiseless")
         figures |= {f"model_chunk_{name}_mean_db": float(np.mean(spread)),
                     f"model_chunk_{name}_sd_db": float(np.std(spread)),
                     f"model_chunk_{name}_min_db": float(np.min(spread)),
