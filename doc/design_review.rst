@@ -410,3 +410,10 @@ which are still open and are listed in the README's results.
      - The trim is rerun with up to two more settings, each changing the method and the tolerance.
      - ``trim`` at slow.
 
+   * - K9
+     - At ff, 1.32 V, 105 C with worst-case passives the comparator bench's judged input settles at
+       0.967 mV, outside its 2%, so the resolve time there is not measured. The crossing margins
+       that found no operating point before now converge (loop 59.7 degrees or more, CMFB 63.6).
+     - minor
+     - Not mended; listed in ``signoff/pending``.
+     - ``make crossings`` (doc/notes/corner-crossings.md).

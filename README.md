@@ -19,7 +19,7 @@ Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, model with noise from .noise, worst of four tones over three seeds | at least 66 dB | 67.56 dB | fast | met (model); 69.06 dB at tt, 68.18 dB at slow |
+| SNDR at -6 dBFS, model with noise from .noise, 65536 clocks, worst of four tones (1 to 6 kHz) over three seeds | at least 66 dB | 67.56 dB at 2547 Hz (seeds 67.20 to 67.90) | fast | met (model); 69.06 dB at tt, 68.18 dB at slow |
 | SNDR, stretch (printed only) | at least 72 dB | 67.56 dB | fast | missed (model) |
 | model against transistors, density at 0 and +-0.25 V | at most 2% FS | 0.0% FS | every corner | met (model and extracted core) |
 | amplifier DC gain with its load | at least 60 dB | 70.2 dB | fast | met (extracted) |
@@ -30,8 +30,8 @@ Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone
 | comparator input noise, .noise estimate (project row) | at most 0.3 mV | 0.20 mV | slow | met (extracted) |
 | supply current, running | at most 50 uA | 34.0 uA | tt | met (extracted core) |
 | bias and DAC start-up, 90% | at most 20 us | 17.5 us | slow | met (schematic) |
-| SNDR, long record (2560 clocks) | at least 66 dB | 70.1 dB | tt | met (extracted core) |
-| SNDR, sine record (2048 clocks) | at least 66 dB | 66.6 dB | slow | met (extracted core); 74.1 dB at tt, 69.8 dB at fast |
+| SNDR, long record (2560 clocks, 3.6 kHz, noiseless) | at least 66 dB | 70.1 dB | tt | met (extracted core) |
+| SNDR, sine record (2048 clocks, 3.5 kHz, noiseless) | at least 66 dB | 66.6 dB | slow | met (extracted core); 74.1 dB at tt, 69.8 dB at fast |
 | RC error after trim | at most 15% | 2.5% | slow | met (extracted core) |
 | RC error after trim, 5 mismatch samples | at most 15% | 1.36% | tt | met (extracted core) |
 | full scale, densities corrected by the array's charge (project row) | 0.465 to 0.535 V | 0.517 V | fast | met (extracted core); 0.498 V at tt, 0.499 V at slow |

@@ -68,9 +68,10 @@ Every figure below comes from one clean-clone CI run of `signoff run signoff/nil
 |---|---|---|---|---|---|
 | SNDR at -6 dBFS in 8 kHz, with noise, worst of four tones | at least 66 dB | 69.06 | 68.18 | 67.56 | model, `model_sndr`, 65536 clocks, tones at 1047, 2547, 4016 and 5984 Hz, noise power summed over three seeds, noise an estimate from .noise |
 | the same, each tone | | 69.20, 69.06, 69.27, 69.47 | 68.56, 68.18, 68.84, 69.01 | 67.62, 67.56, 67.92, 67.63 | model, `model_sndr` |
+| the worst tone's three seeds, lowest to highest | | 68.52 to 69.57 | 67.74 to 68.41 | 67.20 to 67.90 | model, `model_sndr`, 2547 Hz at every corner |
 | SQNR at -6 dBFS, noiseless, worst of four tones | | 71.37 | 69.88 | 68.77 | model, `model_sndr` |
-| SNDR, long record, 2560 clocks | at least 66 dB | 70.1 | | | extracted core, `conversion_long`, noiseless; model for the same record 73.4 dB noiseless, 70.0 dB mean (sd 1.6 dB) over 32 noisy chunks |
-| SNDR, sine record, 2048 clocks | at least 66 dB | 74.1 | 66.6 | 69.8 | extracted core, `conversion`, noiseless |
+| SNDR, long record, 2560 clocks, 3.6 kHz (bin 9) | at least 66 dB | 70.1 | | | extracted core, `conversion_long`, noiseless; model for the same record 73.4 dB noiseless, 70.0 dB mean (sd 1.6 dB) over 32 noisy chunks |
+| SNDR, sine record, 2048 clocks, 3.5 kHz (bin 7) | at least 66 dB | 74.1 | 66.6 | 69.8 | extracted core, `conversion`, noiseless |
 | the same without its harmonics, and its second harmonic | | 77.0, -77.2 dBc | 70.6, -68.7 dBc | 79.8, -70.2 dBc | extracted core, `conversion` |
 | model for the same record, noiseless | | 77.7 | 69.4 | 70.5 | model, `conversion` |
 | model over 32 chunks of 2048 clocks with noise, mean and sd | | 70.4, 2.2 | 69.6, 2.9 | 70.0, 1.9 | model, `conversion` |
@@ -185,4 +186,4 @@ The drawn integrator network: the common-centroid MIM array with its dummy ring,
 - The stretch SNDR of 72 dB is not reached (67.6 dB at fast, model). An ideal (1 - z^-1)^2 single-bit loop at -6 dBFS gives 69.4 to 70.6 dB over 50 seeds in the measurement tests (`tests/test_measure.py`), about 56 uV of quantisation noise against the 44 uV that 72 dB allows, so 72 dB needs noise-transfer zeros in the band. The resonator pair puts them there, but the lossy passive section damps them, its pole reaches 4.7 kHz at fast, and the loop's thermal and DAC noise add about 45 uV (doc/notes/sndr-margin.md).
 - The model holds no charge injection of the DAC switches and no distortion of the amplifier, so it cannot show the transistors' second harmonic (-68.7 dBc at slow). A single noiseless 2048-clock record can stand above or below the model's figure for the same record (74.1 against 77.7 dB at tt, 66.6 against 69.4 dB at slow, 69.8 against 70.5 dB at fast).
 - The trim's reset loop has a second DC state at slow, with both amplifier outputs at vss, that no start-up run has checked yet.
-- At ss with fast passives, the integrator and CMFB loop margins could not be measured, because those runs find no operating point (doc/notes/corner-crossings.md).
+- At ff, 1.32 V, 105 C with worst-case passives, a crossing outside the locked corners, the comparator's judged 1 mV input settles at 0.967 mV, so its resolve time there is not measured (schematic, `make crossings`, doc/notes/corner-crossings.md).

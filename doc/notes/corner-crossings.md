@@ -27,3 +27,18 @@ Every block works at every crossing, and every row that was measured holds its l
 The comparator's input noise reaches 0.35 to 0.36 mV at the hot crossings, where the integration time is shortest (0.34 to 0.48 ns). The plan bounds it at the slow corner only, where it is 0.20 mV. The locked fast corner gives 0.37 mV and tt 0.28 mV (`make review`).
 
 At ss with fast passives, `loop_stb` and `cmfb_stb` find no operating point on the extracted core. Every gmin and source stepping fails, and the transient fallback ends with the loop off its balance (a crossover of 11 kHz and 25 kHz), so no margin is taken there. The `.nodeset` of the DAC timer and the loop nodes and the 20 uA/V servo that mended this on the schematics (doc/notes/servo-gmin-stepping.md) no longer suffice, and more gmin and source steps made it worse. At ss_cold_high `cmfb_stb` also fell back to a transient, with the output common mode 6.4 mV under its reference, so its 63.8 degrees were taken off balance. The amplifier's own AC (`amp_ac`) converges at every crossing. Both cases are listed in `signoff/pending`.
+
+## Rerun with the resonator loop
+
+`make crossings` was run again on the loop of doc/notes/sndr-margin.md (resonator pair, Cp of 18 pF, larger bias mirrors, amplifier benches at code 010). The operating points that failed above now converge at every crossing.
+
+| check | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|
+| loop phase margin (deg) | 65.7 | 59.8 | 59.7 | 66.2 |
+| CMFB phase margin (deg) | 63.6 | 71.7 | 64.5 | 71.4 |
+| CMFB common-mode error (mV) | -1.07 | 0.65 | -0.14 | -1.04 |
+| amplifier DC gain (dB) | 76.0 | 65.8 | 73.2 | 70.7 |
+| bias and DAC start-up (us) | 16.6 | 11.2 | 12.3 | 16.2 |
+| comparator's judged input (mV, 1 mV wanted) | 0.998 | 0.989 | 0.999 | 0.967 |
+
+At ff_passives_slow (ff, 1.32 V, 105 C, worst-case passives) the comparator bench stops before it measures the resolve time, because its judged input has settled at 0.967 mV, outside the 2% that the bench allows. The input had settled (the reading 100 us earlier is the same), so the loss is most likely junction leakage at 105 C through the passive section's high source resistance, which took about 1% at fast before; the resonator's four switches put more junctions on the section's outputs. No run without the resonator has confirmed that cause. This is not mended yet and is listed in `signoff/pending`.
