@@ -5,7 +5,7 @@ COSIM_RTL     := rtl/nilsa_trimseq_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/nilsa_trimseq_cosim.so
 
-.PHONY: setup convert test review overload duty trimwindow crossings sweeps plots draw layout images cosim seqbench lint flow clean
+.PHONY: setup convert test review overload duty trimwindow crossings fullscale sweeps plots draw layout images cosim seqbench lint flow clean
 
 PYTHON ?= python3
 
@@ -17,13 +17,13 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy pytest
 
 # Run the whole modulator at typical and print its SNDR
-# RECORD=long runs the 2560-clock record of the conversion_long bench in place of the short one.
+# RECORD=long runs the 2048-clock record of the conversion_long bench in place of the short one.
 # signoff sim prints only the figures at the end, so the bench's own log is followed as it runs.
 RECORD ?= short
 CONVERT_BENCH_short := conversion_short
 CONVERT_BENCH_long  := conversion_long
 CONVERT_ABOUT_short := 16 + 1536 clocks, about 21 minutes. Only 3 noise bins lie in its band, so its SNDR is a coarse estimate.
-CONVERT_ABOUT_long  := 64 + 2560 clocks, about 40 minutes.
+CONVERT_ABOUT_long  := 64 + 2048 clocks, about 30 to 40 minutes.
 CONVERT_OUT := build/convert/$(RECORD)
 CONVERT_LOG := $(CONVERT_OUT)/spec/$(CONVERT_BENCH_$(RECORD))/tt/command.log
 convert: setup $(REDUCED)
@@ -89,6 +89,11 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
 crossings: setup
 	signoff sim benches/crossings.toml amp_ac loop_stb cmfb_stb comparator startup trimref passive_ac switch_ron \
 		--corner $(CROSSINGS) -j 2 --out build/review/crossings
+
+# Sweep full scale from the DAC currents times Rin over process, -40 to 105 C and 1.08 to 1.32 V
+fullscale: setup
+	signoff sim benches/fullscale.toml fullscale -j 2 --out build/review/fullscale
+	$(PYTHON) benches/fullscale.py build/review/fullscale
 
 # Sweep the model's SNDR against input level and frequency at typical
 sweeps: setup

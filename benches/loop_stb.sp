@@ -28,7 +28,8 @@ XDAC vdd 0 idac vgp vgn dbit dbitb 0 nilsa_dac
 VBIT dbit 0 {vdd}
 * differential DC servo into the virtual grounds for the operating point only, since the C array blocks DC
 * The servo's time constant is 1 kohm times 1 MF, so the gmin that ngspice steps in cannot open it.
-* Its 20 uA/V still holds the outputs within about 0.1 mV; with 1 mA/V gmin stepping failed at ss with fast passives.
+* At 20 uA/V the servo leaves the outputs 23 to 29 mV apart, the difference it needs to cancel the DAC's
+* current with the bit held high. With 1 mA/V gmin stepping failed at ss with fast passives.
 EDIF dd 0 outp outn 1
 RSV dd lf 1k
 CSV lf 0 1meg

@@ -39,14 +39,26 @@ XCN ng vss cap_cmim w=77u l=77u $ 9 pF, pole 45 to 110 Hz with XMRN
 XCP vdd pg cap_cmim w=77u l=77u $ 9 pF to vdd, so the source holds its Vsg
 
 * fast start
-* The timer outlasts a 100 us supply ramp, because an error left on a gate line at release decays
-* only with the filter time constant of several hundred us.
+* The path stays on while the supply rises and is released 1.0 to 3.7 ms after it stops, for
+* ramps from 1 us to 20 ms (schematic, startup and longer ramps). XCS draws C*dVdd/dt through XMSD, XMSM returns 64 times that, and
+* XMSO holds the timer low while this exceeds XMTC's current. XMTC copies pgm, so the timer charges
+* only once the bias runs and the supply has stopped. A timer counted from the first volts released
+* during slow ramps and left the lines at their low-supply values, which XMRN and XMRP bring back
+* only over 10 to 30 ms. Once fast falls, XMSL and XMSR cut the hold, so supply steps and ripple
+* never engage the path again.
 XTNN nref fast ng vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRN, small junctions against leakage into ng
 XTNP nref fastb ng vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRN
 XTPN pgr fast pg vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRP
 XTPP pgr fastb pg vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ transmission gate across XMRP
-XMTC timer pgm vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ 1:64 of XMPM in W/L, trips 180 to 240 us after start-up at slow
+XMTC timer pgm vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ 1:64 of XMPM in W/L, about 8 nA once the bias runs
 XCT timer vss cap_cmim w=45u l=45u $ 3 pF timer
+XCS slope vss cap_cmim w=63u l=63u $ 6 pF, draws 0.65 nA on a 10 ms ramp to 1.08 V
+XMSD slope slope vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ diode for the slope current
+XMSM sense slope vdd vdd sg13_lv_pmos w=9.6u l=8u ng=64 ad=2.78p as=2.78p pd=19.8u ps=19.8u $ 64 fingers of XMSD, at least 3 times XMTC's current on a 10 ms ramp
+XMSN sense sense vss vss sg13_lv_nmos w=0.5u l=32u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ long, leaks under 1 nA at ff and 105 C, where a 0.15 um wide pair leaked 1.7 nA each
+XMSO timer sense hold vss sg13_lv_nmos w=0.5u l=32u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the timer low while the supply rises
+XMSR slope fast vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.043p as=0.043p pd=0.88u ps=0.88u $ ties the slope node to vdd once released, which also lets the operating point converge at ss, 1.08 V, 105 C
+XMSL hold fast vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ opens once fast falls, so the path stays released
 XI1P fast timer vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long L limits current while the timer crosses
 XI1N fast timer vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long L limits current while the timer crosses
 XI2P fastb fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
@@ -55,8 +67,10 @@ XI2N fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=
 * sink and source
 * Each output device sits on an rppd resistor that drops 0.39 to 0.44 V at Idac. Its 4kT/R sets the
 * floor of the DAC noise, and its gm*R of about 9 suppresses the flicker and channel noise of the
-* transistor and the gate-line noise. A larger R takes the transistor out of saturation at slow,
-* where it keeps only 25 to 30 mV above Vdsat.
+* transistor and the gate-line noise. A larger R takes the transistors out of saturation at slow,
+* where the sink keeps 28 mV and the source 17 mV above Vdsat. With bcs passives at slow the source
+* is already at Vdsat, and at ss, 1.08 V, 105 C both are 34 to 38 mV under it (schematic, operating
+* point with vgp and vgn at vdd/2).
 XMNS ns ng nss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ weak inversion, Vdsat near 0.1 V, 16 um2 against flicker
 XRNS nss vss vss rppd w=0.5u l=1580u b=0 $ 0.81 Mohm, largest R that fits at slow
 XMPS ps pg pss vdd sg13_lv_pmos w=8u l=4u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ weak inversion, longer L raised its channel noise more than it lowered the resistor's
@@ -79,9 +93,13 @@ XL5P enn ennb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.
 XL5N enn ennb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ minimum inverter
 
 * steering switches
-* An on switch is in triode, with a Vds of 3 to 22 mV against a Vdsat of 0.11 to 0.38 V at the
-* operating point at tt, slow and fast. It adds only its on-resistance, and the output resistance
-* (23 to 29 Mohm sink, 76 to 115 Mohm source) is that of the degenerated sink and source.
+* An on switch is in triode. The nmos drops 3 to 4 mV against a Vdsat of 0.15 to 0.38 V, the pmos
+* 12, 17 and 37 mV at fast, tt and slow against 0.30, 0.19 and 0.11 V. It adds only its
+* on-resistance, and the output resistance is that of the degenerated sink and source: 24 to 34
+* Mohm sink and 99 to 137 Mohm source at tt, slow and fast. Where they leave saturation it falls
+* to 9.6 and 15 Mohm at ss, 1.08 V, 105 C (wcs passives) and 14 and 25 Mohm at ff, 1.08 V, 105 C
+* (bcs passives). These are schematic operating points with vgp and vgn at vdd/2, and the output
+* resistance is taken from a common move of both by 20 mV.
 XSNP vgp enp ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit high: sink from vgp
 XSNN vgn enn ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bit low: sink from vgn
 XSND vdd tm_open ns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ trim mode: sink from vdd
@@ -108,6 +126,9 @@ Cw_pg pg vss 10f
 Cw_fast fast vss 10f
 Cw_fastb fastb vss 10f
 Cw_timer timer vss 10f
+Cw_slope slope vss 10f
+Cw_sense sense vss 10f
+Cw_hold hold vss 10f
 Cw_ns ns vss 20f
 Cw_nss nss vss 10f
 Cw_ps ps vss 20f
