@@ -85,9 +85,9 @@ trimwindow: setup $(REDUCED)
 	done; exit $$status
 
 # Run each block's bench at the corner crossings that the specification allows
-CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_fast,ff_passives_slow
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,ss_passives_fast,ff_passives_slow
 crossings: setup
-	signoff sim benches/crossings.toml amp_ac loop_stb cmfb_stb comparator startup trimref passive_ac switch_ron \
+	signoff sim benches/crossings.toml amp_ac amp_swing loop_stb cmfb_stb comparator startup trimref passive_ac switch_ron \
 		--corner $(CROSSINGS) -j 2 --out build/review/crossings
 
 # Sweep full scale from the DAC currents times Rin over process, -40 to 105 C and 1.08 to 1.32 V

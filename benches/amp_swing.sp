@@ -30,6 +30,12 @@ EDIF dd 0 outp outx 1
 GSP vgp 0 dd 0 1m
 GSN 0 vgn dd 0 1m
 
+* comparator's idle state
+* With the clock low the SR latch holds either state and the StrongARM tail floats on leakage.
+* Without a guess for both the operating point failed at slow and at ss, 1.32 V, -40 C and fell
+* back to an unbalanced transient one.
+.nodeset v(q)={vdd} v(qb)=0 v(xcmp.tail)=0.2
+
 .control
 set num_threads=1
 
@@ -49,6 +55,8 @@ let gain_0_db = (dc1.gain_db[0] + dc2.gain_db[0])/2
 
 * gain at 0.3 V and 0.4 V per side and the swing 6 dB down, each sign
 * A failed measure keeps the value it had, so each is preset: the gains to -1 dB, the swing to the sweep's end.
+* The swing is measured only where the gain falls 6 dB within the sweep, because a measure that finds
+* no crossing is reported as a failed run.
 setplot dc1
 let g6line = gain_db*0 + dc2.gain_0_db - 6
 let gain_300mv_pos_db = -1
@@ -56,7 +64,9 @@ let gain_400mv_pos_db = -1
 let swing_6db_pos_v = side[length(side) - 1]
 meas dc gain_300mv_pos_db find gain_db when side=0.3
 meas dc gain_400mv_pos_db find gain_db when side=0.4
-meas dc swing_6db_pos_v find side when gain_db=g6line cross=1
+if vecmin(gain_db - g6line) < 0
+  meas dc swing_6db_pos_v find side when gain_db=g6line cross=1
+end
 setplot dc2
 let g6line = gain_db*0 + gain_0_db - 6
 let gain_300mv_neg_db = -1
@@ -64,7 +74,9 @@ let gain_400mv_neg_db = -1
 let swing_6db_neg_v = side[length(side) - 1]
 meas dc gain_300mv_neg_db find gain_db when side=-0.3
 meas dc gain_400mv_neg_db find gain_db when side=-0.4
-meas dc swing_6db_neg_v find side when gain_db=g6line cross=1
+if vecmin(gain_db - g6line) < 0
+  meas dc swing_6db_neg_v find side when gain_db=g6line cross=1
+end
 
 * worse sign of each
 let gain_300mv_db = dc1.gain_300mv_pos_db

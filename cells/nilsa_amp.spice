@@ -12,18 +12,21 @@ XM1 d1n inp tail vss sg13_lv_nmos w=50u l=2u ng=10 ad=14.5p as=14.5p pd=110u ps=
 XM2 d1p inn tail vss sg13_lv_nmos w=50u l=2u ng=10 ad=14.5p as=14.5p pd=110u ps=110u $ matched to XM1
 XM1C o1n vcas d1n vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=42u ps=42u $ cascode, the pair alone gives only 25 V/V
 XM2C o1p vcas d1p vss sg13_lv_nmos w=20u l=1u ng=4 ad=5.8p as=5.8p pd=42u ps=42u $ matched to XM1C
-XMD vcas vcas tail vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rides on the tail, keeps about 0.15 V across the pair
+* A longer XMD alone lifted vcas most at 105 C, where the cascodes have the least room, so the lift comes from XRD.
+* The bias current rises with temperature and rhigh falls, so the drop across XRD stays nearly constant.
+XMD vcas vcas vcas_drop vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rides on the tail, with XRD keeps 0.15 to 0.24 V across the pair
+XRD vcas_drop tail vss rhigh w=0.5u l=42u b=0 $ 135 kohm, two 21 um strips
 XMDP vcas pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 0.5 uA into XMD
 
 * first-stage loads, mirrors of the CMFB diode XM12
 * The CMFB sets the load current, so its loop runs through both stages and the Miller capacitors,
 * and the first stage has no common-mode resistors to load its output.
-XM3 o1n cd1 vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 2.75 uA, three 1 um fingers to match XM12
-XM4 o1p cd1 vdd vdd sg13_lv_pmos w=3u l=1u ng=3 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ matched to XM3
+XM3 o1n cd1 vdd vdd sg13_lv_pmos w=4.5u l=1.5u ng=3 ad=1.31p as=1.31p pd=9.58u ps=9.58u $ 2.7 uA, three 1.5 um fingers to match XM12; L = 1.5 um for gain at the lower Vsd
+XM4 o1p cd1 vdd vdd sg13_lv_pmos w=4.5u l=1.5u ng=3 ad=1.31p as=1.31p pd=9.58u ps=9.58u $ matched to XM3
 
 * second stage
-XM6 outp o1n vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ carries what XM8 sinks, gate near the XM3 gate
-XM7 outn o1p vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21u ps=21u $ matched to XM6
+XM6 outp o1n vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=23.2p as=23.2p pd=162u ps=162u $ carries what XM8 sinks; W/L 80 for a low Vsg and Vdsat, which lifts o1n for the cascodes and lets the output swing
+XM7 outn o1p vdd vdd sg13_lv_pmos w=80u l=1u ng=16 ad=23.2p as=23.2p pd=162u ps=162u $ matched to XM6
 XM8 outp iamp vss vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.28p as=9.28p pd=66u ps=66u $ eight units, 9 uA, the whole second-stage current
 XM9 outn iamp vss vss sg13_lv_nmos w=32u l=4u ng=8 ad=9.28p as=9.28p pd=66u ps=66u $ matched to XM8
 
@@ -45,6 +48,6 @@ XMCT ctail iamp vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.32p as=2.32p pd=17u ps=
 XM10 cd1 cms ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ sense side, one unit
 XM11 cd2 vref ctail vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.32p as=2.32p pd=17u ps=17u $ reference side, two units
 XM11B cd1 vref ctail vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=9u ps=9u $ reference unit into XM12, halves the CMFB gain so the loop crosses near 1 MHz
-XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ 1 uA diode; XM3 then carries 2.75 uA, the pair's side current, at zero CM error
-XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1.115u l=1u ng=1 ad=0.323p as=0.323p pd=2.81u ps=2.81u $ matched to XM12, equal drain voltages on both sides of the pair
+XM12 cd1 cd1 vdd vdd sg13_lv_pmos w=1.67u l=1.5u ng=1 ad=0.484p as=0.484p pd=3.92u ps=3.92u $ 1 uA diode; XM3 then carries the pair's side current within a few mV of CM error
+XM13 cd2 cd2 vdd vdd sg13_lv_pmos w=1.67u l=1.5u ng=1 ad=0.484p as=0.484p pd=3.92u ps=3.92u $ matched to XM12, equal drain voltages on both sides of the pair
 .ends nilsa_amp

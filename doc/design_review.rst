@@ -10,9 +10,11 @@ G9 come from a review of the first circuit, read netlist by netlist and run on a
 H1 to H8 come from the corner tests of the plan's review and from drawing the core. Rows I1 to I4
 come from building the model and the sequencer's bench and flow. Rows J1 to J8, J17 and J18 come from
 a review of the landed design, run on a clean clone and on cases that no bench ran, and carry the
-same numbers as that review. Rows K1 to K5 come from the work that answered them. The landed
-design's review also found J9 to J16, on power-up, trim reset, corners, extraction and layout,
-which are still open and are listed in the README's results.
+same numbers as that review. Rows K1 to K9 come from the work that answered them. Rows L1 to L7
+come from a second review of the landed design, which read every cell and ran cases that no bench
+ran, on power-up, trim reset and the corners between the locked ones; each names the run that
+answers it. That review's findings on extraction, layout and the CI's CPU are still open and are
+listed in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +115,9 @@ which are still open and are listed in the README's results.
        releases early, the bias core still settles in time and the start-up row passes, while full
        scale is wrong for hundreds of microseconds.
      - serious
-     - The fast-start path is held by a timer that outlasts the 100 us ramp.
+     - The fast-start path is held while the supply rises and released once it stops (row L1).
      - ``startup`` includes ``nilsa_dac`` and prints the later of the core and DAC currents
-       reaching their final value within 10%, for both ramps.
+       reaching their final value within 10%, after ramps of 1 us, 1 ms and 10 ms.
    * - G1
      - Long transients stopped 1 to 2 ns into a clock edge (617 us at tt, 1008 us at slow), so no
        SNDR was measured at tt or slow. The cause is a NaN from the PSP103 gate-current branch that
@@ -417,3 +419,56 @@ which are still open and are listed in the README's results.
      - minor
      - Not mended; listed in ``signoff/pending``.
      - ``make crossings`` (doc/notes/corner-crossings.md).
+   * - L1
+     - With a 1 ms supply ramp the DAC's fast-start timer released at 704 us at slow, with the
+       supply at 0.76 V (519 us at tt, 343 us at fast), and the source current then crept back over
+       10 to 19 ms. The startup bench's 100 us ramp and 600 us record did not show it.
+     - serious
+     - The path is held while the supply rises, sensed by a 6 pF capacitor's charging current, and
+       released 1.0 to 3.7 ms after the supply stops (doc/notes/dac-fast-start-release.md).
+     - ``startup`` ramps 1 us, 1 ms and 10 ms and records 20 ms after each; row ``bias_startup`` at
+       every corner, and ``make crossings``.
+   * - L2
+     - An operating point of the integrator with its virtual grounds following its outputs, as in
+       trim reset, found a second DC state at slow with both outputs at vss, and no run of the reset
+       loop existed.
+     - serious
+     - No change was needed: the reset loop did not enter that state in any case run.
+     - ``reset_loop`` (trim state applied during 1 us and 20 us supply ramps, on a running
+       modulator, and from outputs and virtual grounds at vss) with row ``reset_loop_rails`` at
+       every corner. Ramps longer than 20 us are not run on the whole modulator.
+   * - L3
+     - At ff, 1.32 V, 105 C the bias's CTAT device XMC sat at Vds 80 mV against a Vdsat of 137 mV,
+       and full scale from the DAC currents moved by 3.5 to 5.5% from 27 to 105 C and by 7.8%
+       between 1.32 and 1.08 V at ff, 105 C. Nothing judged full scale over temperature or supply.
+     - serious
+     - XMF lifts XMC's drain (98 mV or more above Vdsat), the core runs at W/L 4 with a cascode on
+       XMN2 and XMN1 drained onto a shifted node (doc/notes/bias-ctat-headroom.md). The worst
+       deviation fell from 9.01% to 3.98%; the +-3% aimed at is missed at 5 of 27 points, set by the
+       DAC's reference copies, and stays in ``signoff/pending``.
+     - ``make fullscale`` (27 points of process, temperature and supply, schematic).
+   * - L4
+     - In the loop at slow the amplifier's input pair had Vds 71 mV against a Vdsat of 86 mV, while
+       XMD's comment claimed 0.15 V across it.
+     - serious
+     - A 135 kohm rhigh strip in series with XMD lifts the cascode gate; the pair keeps 61 mV over
+       Vdsat at slow and 45 mV at ss with fast passives (doc/notes/amp-headroom-swing.md).
+     - ``amp_ac`` prints ``pair_headroom_mv``; row ``amp_pair_headroom`` (at least 40 mV) at every
+       corner, and ``make crossings``.
+   * - L5
+     - At ss, 1.08 V, 105 C the amplifier gave 49.7 dB at 0.4 V per side, 6 dB down at 0.338 V, and
+       no bench ran that crossing.
+     - serious
+     - The second-stage PMOS are W/L 80 and the first-stage loads 1.5 um long: 66.7 dB at 0.4 V per
+       side there, 61.1 dB at ff, 1.08 V, 105 C.
+     - ``make crossings`` now runs ss_hot_low and ``amp_swing``.
+   * - L6
+     - ``signoff/pending`` listed a crossing without an operating point that converged at main.
+     - minor
+     - The row was dropped after a rerun of ``make crossings``.
+     - ``make crossings``.
+   * - L7
+     - The overload and clock-duty records were made with the previous DAC cell.
+     - minor
+     - Both were run again with the present DAC, bias and amplifier: no lock-up at 0.45 V at slow, and 67.8 to 73.1 dB at 45% and 55% duty at tt and slow (doc/notes/overload-recovery.md, doc/notes/clock-duty.md).
+     - ``make overload``, ``make duty``.

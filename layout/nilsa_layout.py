@@ -246,7 +246,7 @@ def draw_nilsa_amp(cell):
     ], 16.9, b_below, b_above)
 
     # place the tail, bias and common-mode amplifier
-    c_below = amp_channel(22.8, ["vss", "tail", "ctail", "pbias", "vcas", "cd1", "cd2"])
+    c_below = amp_channel(22.8, ["vss", "tail", "ctail", "pbias", "vcas", "cd1", "cd2", "vcas_drop"])
     c_above = amp_channel(33.1, ["iamp", "vcas", "cms", "vref"])
     amp_row(cell, routes, [
         (nmos, 4, 2, 1, -36.77, ["ctail", "cd1"], "cms"),
@@ -255,7 +255,7 @@ def draw_nilsa_amp(cell):
         (nmos, 8, 4, 2, -23.35, ["vss", "ctail"], "iamp"),
         (nmos, 24, 4, 6, -13.29, ["vss", "tail"], "iamp"),
         (nmos, 4, 4, 1, 14.29, ["vss", "pbias"], "iamp"),
-        (nmos, 1, 4, 1, 19.97, ["tail", "vcas"], "vcas"),
+        (nmos, 1, 4, 1, 19.97, ["vcas_drop", "vcas"], "vcas"),
     ], 27.9, c_below, c_above)
 
     # tie the channel ground tracks to the ring
@@ -270,18 +270,18 @@ def draw_nilsa_amp(cell):
     p1_below = amp_channel(39.8, ["vdd", "pbias", "outp", "outn", "vcas"])
     p1_above = amp_channel(49.7, ["pbias", "o1n", "o1p"])
     amp_row(cell, routes, [
-        (pmos, 2, 2, 1, -7.24, ["vdd", "pbias"], "pbias"),
-        (pmos, 10, 1, 2, -3.56, ["vdd", "outp"], "o1n"),
-        (pmos, 10, 1, 2, 0.5, ["vdd", "outn"], "o1p"),
-        (pmos, 1, 2, 1, 4.56, ["vdd", "vcas"], "pbias"),
+        (pmos, 2, 2, 1, -27.0, ["vdd", "pbias"], "pbias"),
+        (pmos, 80, 1, 16, -23.0, ["vdd", "outp"], "o1n"),
+        (pmos, 80, 1, 16, 0.62, ["vdd", "outn"], "o1p"),
+        (pmos, 1, 2, 1, 24.32, ["vdd", "vcas"], "pbias"),
     ], 43.5, p1_below, p1_above)
     p2_below = amp_channel(51.8, ["vdd", "cd1", "o1n", "o1p", "cd2"])
-    p2_above = amp_channel(57.8, ["cd1", "cd2"])
+    p2_above = amp_channel(58.1, ["cd1", "cd2"])
     amp_row(cell, routes, [
-        (pmos, 1.115, 1, 1, -7.62, ["vdd", "cd1"], "cd1"),
-        (pmos, 3, 1, 3, -4.94, ["vdd", "o1n"], "cd1"),
-        (pmos, 3, 1, 3, 0.5, ["vdd", "o1p"], "cd1"),
-        (pmos, 1.115, 1, 1, 5.94, ["vdd", "cd2"], "cd2"),
+        (pmos, 1.67, 1.5, 1, -9.62, ["vdd", "cd1"], "cd1"),
+        (pmos, 4.5, 1.5, 3, -6.44, ["vdd", "o1n"], "cd1"),
+        (pmos, 4.5, 1.5, 3, 0.5, ["vdd", "o1p"], "cd1"),
+        (pmos, 1.67, 1.5, 1, 7.44, ["vdd", "cd2"], "cd2"),
     ], 55.5, p2_below, p2_above)
 
     # place the Miller capacitors
@@ -300,6 +300,17 @@ def draw_nilsa_amp(cell):
         via(cell, lane, head_y, 3, 4)
         rect(cell, 4, outx, head_y - 0.2, lane, head_y + 0.2)
 
+    # place the cascode bias resistor right of the capacitors, both ends at the bottom
+    # The vss lane of the divider runs between it and the capacitors on Metal3, so its
+    # ends cross that lane on Metal2 and Metal4.
+    tail_x, drop_x, drop_y = amp_resistor_array(cell, "rhigh", 0.5, 21, 40.0, 63.0, 1.0, {"drop": [0, 1]})["drop"]
+    via(cell, tail_x, drop_y, 1, 2)
+    rect(cell, 2, 32, drop_y - 0.2, tail_x, drop_y + 0.2)
+    via(cell, 32, drop_y, 2, 3)
+    via(cell, drop_x, drop_y, 1, 4)
+    rect(cell, 4, 30, drop_y - 0.2, drop_x, drop_y + 0.2)
+    via(cell, 30, drop_y, 3, 4)
+
     # interleave the common-mode sense pair
     senp_x, senn_x, head_y, cms_y = amp_divider(cell, 40, -20, y_res)
     for x, name in ((senp_x, "senp"), (senn_x, "senn")):
@@ -313,6 +324,8 @@ def draw_nilsa_amp(cell):
 
     # join the channels with Metal3 lanes
     amp_lane(cell, routes, 0, [a_below["tail"], c_below["tail"]])
+    amp_lane(cell, routes, 32, [c_below["tail"]], [drop_y])
+    amp_lane(cell, routes, 30, [c_below["vcas_drop"]], [drop_y])
     amp_lane(cell, routes, -1.5, [b_below["iamp"], b_above["iamp"], c_above["iamp"]])
     amp_lane(cell, routes, 26, [a_above["vcas"], c_below["vcas"], c_above["vcas"], p1_below["vcas"]])
     amp_lane(cell, routes, -9, [a_below["o1n"], p1_above["o1n"], p2_below["o1n"]], [island_p])

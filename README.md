@@ -70,13 +70,14 @@ Each of these commands does its own set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make convert` | draws and extracts the core when its netlists are missing or older than the layout scripts, runs a short sine record (1536 clocks) of the whole transistor modulator at typical and prints its progress and its SNDR (`conversion_short.sndr_db`), in about 21 minutes. Only 3 noise bins lie in its band, so this SNDR is a coarse estimate. `make convert RECORD=long` runs the long record (`conversion_long`, 2560 clocks) in about 40 minutes |
+| `make convert` | draws and extracts the core when its netlists are missing or older than the layout scripts, runs a short sine record (1536 clocks) of the whole transistor modulator at typical and prints its progress and its SNDR (`conversion_short.sndr_db`), in about 21 minutes. Only 3 noise bins lie in its band, so this SNDR is a coarse estimate. `make convert RECORD=long` runs the long record (`conversion_long`, 64 + 2048 clocks at 3.0 kHz) in about 40 minutes. Both times are for an idle machine (0.76 s of CPU a clock); with all eight cores busy a clock took 0.9 to 2.2 s of CPU in the records run so far |
 | `make test` | runs the measurement tests, then `signoff run signoff/nilsa.toml` on every bench and corner |
 | `make review` | prints the DAC noise estimate from .noise, the passive section's pole and zero with the comparator's input noise at each corner, and the switch on-resistance at slow and at ff, 105 C, 1.08 V |
 | `make overload` | runs a 0.45 V peak input at slow for the middle half of 1024 clocks and prints the recovery after it falls back to 0.25 V |
 | `make duty` | runs the sine record with the clock high for 45% and 55% of the period at tt and slow |
 | `make trimwindow` | runs the sine record (2048 clocks) at tt at the trimmed code 010 and at 001 and 011, side by side, and prints each record's SNDR and integrator peak, in about 35 minutes on three cores |
 | `make crossings` | runs each block's bench at the corner crossings that the specification allows (`benches/crossings.toml`) |
+| `make fullscale` | sweeps full scale from the DAC currents times Rin over tt, ss and ff, -40 to 105 C and 1.08 to 1.32 V (schematic), tables each point's deviation from its process corner's 27 C, 1.2 V value, and fails when one lies outside +-3% |
 | `make layout` | draws nilsa_amp, nilsa_intrc and nilsa_comp, extracts them and reduces the netlists for the transients |
 | `make images` | writes the layout pictures in `doc/images/` |
 | `make seqbench` | runs the sequencer's self-checking Icarus bench and reset test around the model |

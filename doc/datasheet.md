@@ -41,9 +41,11 @@ The trim sequencer `nilsa_trimseq` (`rtl/nilsa_trimseq.sv`) drives the `tm_*` pi
 
 ## Operation
 
-Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of a supply ramp. The DAC's gate lines are filtered below 110 Hz against the bias core's noise, and a fast-start path holds them short until a timer releases it, 183 to 242 us after a 1 us to 100 us supply ramp at slow (schematic, runs of the DAC cell with `startup`). Start converting after that release.
+Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of the end of a supply ramp of 1 us, 1 ms or 10 ms at tt, slow and fast and at the four corner crossings (schematic, `startup`, which records 20 ms after each ramp). The DAC's gate lines are filtered below 110 Hz against the bias core's noise. While the supply rises, a fast-start path holds each line at its reference, and it is released 1.0 to 3.7 ms after the supply stops rising, because it senses the supply's slope rather than counting from the first volts. The currents are already settled while the path holds, but the lines are then unfiltered, so start converting after the release for the full noise figures. A supply that pauses for more than about 1 ms below its final value releases the path there, and a later dip does not engage it again (doc/notes/dac-fast-start-release.md).
 
-A 0.45 V peak input at slow did not lock the loop, and the integrator swing stayed within 10% of its peak at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md). That run and the clock-duty runs of doc/notes/clock-duty.md were made with the previous DAC cell, whose full scale at slow was 0.525 V, and have not been repeated with the present one.
+Full scale from the DAC currents times Rin stays within 3.98% of each process corner's own value at 27 C and 1.2 V from -40 to 105 C and from 1.08 to 1.32 V (schematic, `make fullscale`). The bias's own current moves by under 0.4% over that supply range, and the rest of the spread comes from the DAC's reference copies, whose drains follow the supply (doc/notes/bias-ctat-headroom.md).
+
+A 0.45 V peak input at slow, 87% of full scale there, did not lock the loop: the integrator peaked at 0.233 V per side against 0.218 V at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md). With the clock high for 45% or 55% of the period the sine record gave 67.8 and 69.4 dB at tt and 73.1 and 67.9 dB at slow, against 67.8 and 70.4 dB at 50% (extracted core, noiseless, `make duty`, doc/notes/clock-duty.md); the differences change sign between corners and follow the second harmonic, which moves by several dB between records.
 
 ## Trim procedure
 
@@ -185,5 +187,6 @@ The drawn integrator network: the common-centroid MIM array with its dummy ring,
 - The DAC noise as the loop sees it is 24.8 to 25.9 uV (schematic, .noise estimate), over the 20 uV aimed at. Its white floor is 8.0 to 9.2 uV, and the rest is the bias core's flicker below the DAC gate filter's pole, which the bit steers onto the signal as a gain error (doc/notes/dac-flicker-noise.md).
 - The stretch SNDR of 72 dB is not reached (67.6 dB at fast, model). An ideal (1 - z^-1)^2 single-bit loop at -6 dBFS gives 69.4 to 70.6 dB over 50 seeds in the measurement tests (`tests/test_measure.py`), about 56 uV of quantisation noise against the 44 uV that 72 dB allows, so 72 dB needs noise-transfer zeros in the band. The resonator pair puts them there, but the lossy passive section damps them, its pole reaches 4.7 kHz at fast, and the loop's thermal and DAC noise add about 45 uV (doc/notes/sndr-margin.md).
 - The model holds no charge injection of the DAC switches and no distortion of the amplifier, so it cannot show the transistors' second harmonic (-68.7 dBc at slow). A single noiseless 2048-clock record can stand above or below the model's figure for the same record (74.1 against 77.7 dB at tt, 66.6 against 69.4 dB at slow, 69.8 against 70.5 dB at fast).
-- The trim's reset loop has a second DC state at slow, with both amplifier outputs at vss, that no start-up run has checked yet.
+- An operating point of the integrator with its virtual grounds pulled down with its outputs finds a second DC state at slow, with both outputs at vss. The trim's reset loop did not enter it in any run of `reset_loop` (trim state applied during 1 us and 20 us supply ramps, applied on a running modulator, and applied with the outputs and virtual grounds started at vss), at tt, slow and fast. Supply ramps longer than 20 us were not run on the whole modulator.
+- Full scale moves by up to 3.98% over temperature and supply at one process corner, against the 3% aimed at (`make fullscale`).
 - At ff, 1.32 V, 105 C with worst-case passives, a crossing outside the locked corners, the comparator's judged 1 mV input settles at 0.967 mV, so its resolve time there is not measured (schematic, `make crossings`, doc/notes/corner-crossings.md).

@@ -42,3 +42,23 @@ At ss with fast passives, `loop_stb` and `cmfb_stb` find no operating point on t
 | comparator's judged input (mV, 1 mV wanted) | 0.998 | 0.989 | 0.999 | 0.967 |
 
 At ff_passives_slow (ff, 1.32 V, 105 C, worst-case passives) the comparator bench stops before it measures the resolve time, because its judged input has settled at 0.967 mV, outside the 2% that the bench allows. The input had settled (the reading 100 us earlier is the same), so the loss is most likely junction leakage at 105 C through the passive section's high source resistance, which took about 1% at fast before; the resonator's four switches put more junctions on the section's outputs. No run without the resonator has confirmed that cause. This is not mended yet and is listed in `signoff/pending`.
+
+## Rerun with the amplifier of doc/notes/amp-headroom-swing.md
+
+`make crossings` now also runs ss_hot_low (ss, 1.08 V, 105 C, worst-case passives) and `amp_swing`. Figures from one run of `make crossings` on the extracted core with the redrawn amplifier (the `amp_swing` figures at the four older crossings from `signoff sim benches/crossings.toml amp_swing` on the same netlists, before the target named it):
+
+| check | ss_cold_high | ff_hot_low | ss_hot_low | ss_passives_fast | ff_passives_slow |
+|---|---|---|---|---|---|
+| amplifier DC gain (dB) | 83.5 | 70.9 | 75.3 | 81.8 | 72.7 |
+| gain at 0.4 V per side (dB) | 81.9 | 61.1 | 66.7 | 79.1 | 70.7 |
+| input pair Vds above Vdsat (mV) | 77 | 84 | 81 | 45 | 122 |
+| cascode Vds above Vdsat (mV) | 281 | 41 | 24 | 180 | 138 |
+| loop phase margin (deg) | 69.2 | 63.1 | 68.9 | 63.6 | 69.2 |
+| loop margin, 0.5 pF more on each virtual ground (deg) | 63.4 | 58.1 | 63.2 | 58.2 | 63.8 |
+| CMFB phase margin (deg) | 64.3 | 71.7 | 71.1 | 64.8 | 71.7 |
+| bias and DAC start-up (us) | 16.1 | 9.6 | 15.2 | 12.7 | 15.2 |
+| comparator, 1 mV after an opposite decision (ns) | 1.90 | 1.88 | 3.27 | 3.43 | not measured |
+| comparator input noise (mV rms) | 0.23 | 0.35 | 0.31 | 0.21 | 0.36 |
+| switch on-resistance, worst (kohm) | 1.98 | 2.48 | 3.95 | 4.41 | 1.72 |
+
+The hot, low-supply crossings are now the amplifier's tightest: 61.1 dB at 0.4 V per side at ff_hot_low, whose output swing falls 6 dB at 0.378 V per side, and 24 mV of cascode headroom at ss_hot_low. The integrator peaks at 0.22 to 0.25 V per side in the conversion records. At ff_passives_slow the comparator's judged input again settles at 0.967 mV, so its resolve time is not measured (`signoff/pending`). The comparator's noise row bounds the slow corner only; the crossings print it for reading.
