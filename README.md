@@ -46,7 +46,7 @@ The four planted faults are caught: a grounded start-up kick (`bias_startup`), a
 
 Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.22, 0.22 and 0.25 V per side. Beside each transistor record the bench prints its harmonics and the model's figures for the same tone, length and code, because a 2048-clock record scatters: 32 chunks of that length cut from one model record with noise spread with an sd of 1.9 to 2.9 dB. The sine record at slow meets its row by 0.6 dB and is held back by its second harmonic (-68.7 dBc, 70.6 dB without it), whose cause is not found (doc/notes/trim-window.md). The model misses the 69 dB aimed at by 0.8 dB at slow and 1.4 dB at fast (doc/notes/sndr-margin.md). The DAC noise that the loop sees is 24.8 to 25.9 uV (schematic, .noise estimate), over the 20 uV aimed at. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far. These findings of the landed design's review are not worked yet: the DAC's fast-start timer releases early on a slow supply ramp (a 1 ms ramp leaves the source current 10 to 19 ms from settled), the trim reset's second DC state, the bias's CTAT branch in triode at the hot corner, the input pair's headroom at slow and the amplifier's swing at ss, 1.08 V, 105 C, the reduced extraction's capacitance and the array's bit-0 placement, and the CI's CPU over 4 hours.
 
-The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.88 to 1.18 s of CPU with the whole machine loaded. The last two clean-clone CI runs gave the same figures and took 2738 s and 3266 s on 8 cores, over the 45 minutes aimed at, and their processes used 280 and 344 minutes of CPU, over the 4 hours that the plan allows. The second ran every clock of `conversion_long` about 20% slower (1.18 against 0.98 s of CPU a clock) for the same work. The longest bench, `conversion_long`, took 2576 s and 3080 s, and its length sets the time of the whole run.
+The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.88 to 1.18 s of CPU with the whole machine loaded. The last two clean-clone CI runs gave the same figures and took 2738 s and 3266 s on 8 cores, over the 45 minutes aimed at, and their processes used 280 and 344 minutes of CPU, over the 4 hours that the plan allows. The second ran every clock of `conversion_long` about 20% slower (1.18 against 0.98 s of CPU a clock) for the same work. The longest bench, `conversion_long`, took 2576 s and 3080 s, and its length sets the time of the whole run. The newest clean-clone CI run, with the redrawn amplifier, the slope-released DAC start and the 2048-clock long record, passed in 5545 s and used 666 minutes of CPU, because a clock cost 2.17 to 2.27 s of CPU on that machine; it gave 67.84, 70.41 and 68.78 dB for the sine records at tt, slow and fast and 70.82 dB for the long record (extracted core, noiseless). The table above still holds the figures of the run before it.
 
 ## Layout
 
