@@ -44,7 +44,7 @@ Every figure below is from one `signoff run signoff/nilsa.toml` in a clean clone
 
 The four planted faults are caught: a grounded start-up kick (`bias_startup`), a DAC reference fed at 1.5 times its current (`model_full_scale`), an array unit on the wrong code bit in the layout (LVS of `nilsa_intrc`) and a slip in the sequencer's code select (`seq_bench`). The datasheet, `doc/datasheet.md`, gives every figure with its run and the model's equations.
 
-Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast), and the integrator outputs peak at 0.22, 0.22 and 0.25 V per side. Beside each transistor record the bench prints its harmonics and the model's figures for the same tone, length and code, because a 2048-clock record scatters: 32 chunks of that length cut from one model record with noise spread with an sd of 1.9 to 2.9 dB. The sine record at slow meets its row by 0.6 dB and is held back by its second harmonic (-68.7 dBc, 70.6 dB without it), whose cause is not found (doc/notes/trim-window.md). The model misses the 69 dB aimed at by 0.8 dB at slow and 1.4 dB at fast (doc/notes/sndr-margin.md). The DAC noise that the loop sees is 24.8 to 25.9 uV (schematic, .noise estimate), over the 20 uV aimed at. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far. These findings of the landed design's review are not worked yet: the DAC's fast-start timer releases early on a slow supply ramp (a 1 ms ramp leaves the source current 10 to 19 ms from settled), the trim reset's second DC state, the bias's CTAT branch in triode at the hot corner, the input pair's headroom at slow and the amplifier's swing at ss, 1.08 V, 105 C, the reduced extraction's capacitance and the array's bit-0 placement, and the CI's CPU over 4 hours.
+Each conversion record runs at the capacitor code that the trim picks at its corner (001 at slow, 010 at tt, 011 at fast). In the newest clean-clone CI run (extracted core, noiseless, 64 + 2048 clocks at 3.5 kHz) the integrator outputs peak at 0.22, 0.23 and 0.25 V per side at tt, slow and fast. Beside each transistor record the bench prints its harmonics and the model's figures for the same tone, length and code, because a 2048-clock record scatters: 32 chunks of that length cut from one model record with noise spread with an sd of 2.4 to 2.6 dB in that run. The sine record at tt meets its row by 1.8 dB (67.84 dB) and is held back by its second harmonic (-69.9 dBc, 72.1 dB without it), whose cause is not found (doc/notes/amp-headroom-swing.md). The model's worst tone over three seeds gives 69.06 dB at tt (2547 Hz, seeds 68.54 to 69.45), 68.71 dB at slow (5984 Hz, seeds 68.20 to 69.24) and 67.62 dB at fast (2547 Hz, seeds 67.41 to 68.07), 65536 clocks, so it misses the 69 dB aimed at by 0.3 dB at slow and 1.4 dB at fast (doc/notes/sndr-margin.md). The DAC noise that the loop sees is 22.2, 18.9 and 26.0 uV at tt, slow and fast (schematic, .noise estimate), over the 20 uV aimed at at tt and fast. `signoff/pending` lists every open item with its reason, and `doc/notes/` keeps each design failure met so far. The findings of the landed design's second review on power-up, trim reset, the bias's CTAT branch and the amplifier's headroom and swing are answered in rows L1 to L7 of doc/design_review.rst; full scale over temperature and supply still misses +-3% (3.98%, `make fullscale`, schematic). Its findings on the reduced extraction's capacitance, the array's bit-0 placement and the CI's CPU over 4 hours are not worked yet.
 
 The whole-modulator transients run in segments of 64 clocks that restart from node voltages, because a continuous run stops every few hundred clocks on a simulator fault (doc/notes/segmented-records.md). A clock costs 0.88 to 1.18 s of CPU with the whole machine loaded. The last two clean-clone CI runs gave the same figures and took 2738 s and 3266 s on 8 cores, over the 45 minutes aimed at, and their processes used 280 and 344 minutes of CPU, over the 4 hours that the plan allows. The second ran every clock of `conversion_long` about 20% slower (1.18 against 0.98 s of CPU a clock) for the same work. The longest bench, `conversion_long`, took 2576 s and 3080 s, and its length sets the time of the whole run. The newest clean-clone CI run, with the redrawn amplifier, the slope-released DAC start and the 2048-clock long record, passed in 5545 s and used 666 minutes of CPU, because a clock cost 2.17 to 2.27 s of CPU on that machine; it gave 67.84, 70.41 and 68.78 dB for the sine records at tt, slow and fast and 70.82 dB for the long record (extracted core, noiseless). The table above still holds the figures of the run before it.
 
