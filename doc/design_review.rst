@@ -14,7 +14,7 @@ same numbers as that review. Rows K1 to K9 come from the work that answered them
 come from a second review of the landed design, which read every cell and ran cases that no bench
 ran, on power-up, trim reset and the corners between the locked ones; each names the run that
 answers it. That review's findings on extraction, layout and the CI's CPU are still open and are
-listed in the README's results.
+listed in the README's results. Row M1 comes from reading the datasheet against ``make fullscale``.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,9 @@ listed in the README's results.
      - minor
      - Both were run again with the present DAC, bias and amplifier: no lock-up at 0.45 V at slow, and 67.8 to 73.1 dB at 45% and 55% duty at tt and slow (doc/notes/overload-recovery.md, doc/notes/clock-duty.md).
      - ``make overload``, ``make duty``.
+   * - M1
+     - The datasheet said full scale held at every corner; over supply and temperature it spans 0.459
+       to 0.551 V, outside row ``full_scale`` at ss, 1.32 V and ff, 1.08 V.
+     - minor
+     - The datasheet and ``signoff/pending`` give it.
+     - ``make fullscale``.

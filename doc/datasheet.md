@@ -1,6 +1,6 @@
 # Nilsa delta-sigma modulator
 
-Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator IP for IHP SG13G2. It converts a differential input in an 8 kHz band at a 1.024 MHz clock (OSR 64) into a bitstream, from a 1.08 to 1.32 V supply over -40 to 105 C, for the front end of an industrial sensor-transmitter chip. The loop filter is one active-RC integrator followed by a passive RC pole-zero section, so a single two-stage amplifier does the work of two integrators. A complementary NRZ current DAC closes the loop, and its full scale of 0.5 V differential peak is set by the DAC current times an input resistor of the same rppd type, so it holds at every corner. A production trim measures the integrator's RC product once and sets a 3-bit capacitor code.
+Nilsa is a continuous-time, second-order, single-bit delta-sigma modulator IP for IHP SG13G2. It converts a differential input in an 8 kHz band at a 1.024 MHz clock (OSR 64) into a bitstream, from a 1.08 to 1.32 V supply over -40 to 105 C, for the front end of an industrial sensor-transmitter chip. The loop filter is one active-RC integrator followed by a passive RC pole-zero section, so a single two-stage amplifier does the work of two integrators. A complementary NRZ current DAC closes the loop, and its full scale of 0.5 V differential peak is set by the DAC current times an input resistor of the same rppd type, so the resistors' own spread cancels in it. A production trim measures the integrator's RC product once and sets a 3-bit capacitor code.
 
 ```
  inp/inn --Rin--+--[amplifier]--+--Ra--+--[comparator]--[D-latch]--+--> bit
@@ -43,7 +43,7 @@ The trim sequencer `nilsa_trimseq` (`rtl/nilsa_trimseq.sv`) drives the `tm_*` pi
 
 Drive clk continuously and the input through its source impedance, and read one bit a clock. The mean of the bitstream taken as +1 and -1 is the input over the full scale, so a -6 dBFS sine is 0.25 V peak differential. Hold the capacitor code at the value that the trim selected, and every `tm_*` pin low. The bias and the DAC current settle within 20 us of the end of a supply ramp of 1 us, 1 ms or 10 ms at tt, slow and fast and at the four corner crossings (schematic, `startup`, which records 20 ms after each ramp). The DAC's gate lines are filtered below 110 Hz against the bias core's noise. While the supply rises, a fast-start path holds each line at its reference, and it is released 1.0 to 3.7 ms after the supply stops rising, because it senses the supply's slope rather than counting from the first volts. The currents are already settled while the path holds, but the lines are then unfiltered, so start converting after the release for the full noise figures. A supply that pauses for more than about 1 ms below its final value releases the path there, and a later dip does not engage it again (doc/notes/dac-fast-start-release.md).
 
-Full scale from the DAC currents times Rin stays within 3.98% of each process corner's own value at 27 C and 1.2 V from -40 to 105 C and from 1.08 to 1.32 V (schematic, `make fullscale`). The bias's own current moves by under 0.4% over that supply range, and the rest of the spread comes from the DAC's reference copies, whose drains follow the supply (doc/notes/bias-ctat-headroom.md).
+Full scale from the DAC currents times Rin stays within 3.98% of each process corner's own value at 27 C and 1.2 V (0.5001, 0.5307 and 0.4708 V at tt, ss and ff) from -40 to 105 C and from 1.08 to 1.32 V (schematic, `make fullscale`). Over those ranges full scale spans 0.459 V (ff, 1.08 V) to 0.551 V (ss, -40 C, 1.32 V), so the full scale row's 0.465 to 0.535 V holds at tt, slow and fast but not at ss with 1.32 V or at ff with 1.08 V and 27 C or below (schematic, `make fullscale`). The bias's own current moves by under 0.4% over that supply range, and the rest of the spread comes from the DAC's reference copies, whose drains follow the supply (doc/notes/bias-ctat-headroom.md).
 
 A 0.45 V peak input at slow, 87% of full scale there, did not lock the loop: the integrator peaked at 0.233 V per side against 0.218 V at 0.25 V, so no recovery time was needed when the input fell back (extracted core, `make overload`, doc/notes/overload-recovery.md). With the clock high for 45% or 55% of the period the sine record gave 67.8 and 69.4 dB at tt and 73.1 and 67.9 dB at slow, against 67.8 and 70.4 dB at 50% (extracted core, noiseless, `make duty`, doc/notes/clock-duty.md); the differences change sign between corners and follow the second harmonic, which moves by several dB between records.
 
