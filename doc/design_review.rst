@@ -473,8 +473,8 @@ listed in the README's results. Row M1 comes from reading the datasheet against 
      - Both were run again with the present DAC, bias and amplifier: no lock-up at 0.45 V at slow, and 67.8 to 73.1 dB at 45% and 55% duty at tt and slow (doc/notes/overload-recovery.md, doc/notes/clock-duty.md).
      - ``make overload``, ``make duty``.
    * - M1
-     - The datasheet said full scale held at every corner; over supply and temperature it spans 0.459
-       to 0.551 V, outside row ``full_scale`` at ss, 1.32 V and ff, 1.08 V.
+     - The datasheet said full scale held everywhere; over supply and temperature it spans 0.459 to
+       0.551 V, outside ``full_scale`` at ss, 1.32 V and ff, 1.08 V, 27 C or below.
      - minor
-     - The datasheet and ``signoff/pending`` give it.
+     - Datasheet and ``signoff/pending`` give it.
      - ``make fullscale``.
